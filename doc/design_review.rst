@@ -39,8 +39,9 @@ below is fixed in the design, and the last column names the bench or test that c
      - Sampled OTA thermal noise is about 2 kT gamma beta / C_eff a phase whatever the gm, so the OTAs give
        21 to 30 uVrms, not 15, and the total is 37 to 42.5 uVrms.
      - Eats half the noise margin.
-     - OTA share budgeted at 25 uV. The noise estimate folds each OTA's noise per phase with that phase's
-       feedback network and load.
+     - The noise estimate folds each OTA's noise per phase with that phase's feedback network and load.
+       It found the OTAs far worse than the case, mostly 1/f and thermal noise of the folding sinks, so the
+       sinks are degenerated, the pair is larger and each folded OTA carries 10 pF across its outputs.
      - noise bench, printing each contribution beside the total
    * - DR5
      - Capacitor-only nodes (summing nodes, CMFB node) sit near VSS in .op, so .ac measures a saturated OTA
