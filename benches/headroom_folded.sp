@@ -46,12 +46,8 @@ rholdsample_inp xdut.xnetwork.xsample_inp.gate holdinp 1g
 rholdsample_inn xdut.xnetwork.xsample_inn.gate holdinn 1g
 rholdsample_fbn xdut.xnetwork.xsample_fbn.gate holdfbn 1g
 rholdsample_fbp xdut.xnetwork.xsample_fbp.gate holdfbp 1g
-rholdreset_inp xdut.xnetwork.xreset_inp.gate holdvcm 1g
-rholdreset_inn xdut.xnetwork.xreset_inn.gate holdvcm 1g
-rholdreset_fbn xdut.xnetwork.xreset_fbn.gate holdvcm 1g
-rholdreset_fbp xdut.xnetwork.xreset_fbp.gate holdvcm 1g
-rholdrefresh_vcm_p xdut.xnetwork.xrefresh_vcm_p.gate holdvcm 1g
-rholdrefresh_vcm_n xdut.xnetwork.xrefresh_vcm_n.gate holdvcm 1g
+rholdreset_gate xdut.xnetwork.reset_gate holdvcm 1g
+rholdrefresh_gate xdut.xnetwork.refresh_gate holdvcm 1g
 rholdrefresh_out_p xdut.xnetwork.xrefresh_out_p.gate holdoutp 1g
 rholdrefresh_out_n xdut.xnetwork.xrefresh_out_n.gate holdoutn 1g
 

@@ -80,12 +80,8 @@ rholdsample_inp xnetwork.xsample_inp.gate holdinp 1g
 rholdsample_inn xnetwork.xsample_inn.gate holdinn 1g
 rholdsample_fbn xnetwork.xsample_fbn.gate holdfbn 1g
 rholdsample_fbp xnetwork.xsample_fbp.gate holdfbp 1g
-rholdreset_inp xnetwork.xreset_inp.gate holdvcm 1g
-rholdreset_inn xnetwork.xreset_inn.gate holdvcm 1g
-rholdreset_fbn xnetwork.xreset_fbn.gate holdvcm 1g
-rholdreset_fbp xnetwork.xreset_fbp.gate holdvcm 1g
-rholdrefresh_vcm_p xnetwork.xrefresh_vcm_p.gate holdvcm 1g
-rholdrefresh_vcm_n xnetwork.xrefresh_vcm_n.gate holdvcm 1g
+rholdreset_gate xnetwork.reset_gate holdvcm 1g
+rholdrefresh_gate xnetwork.refresh_gate holdvcm 1g
 rholdrefresh_out_p xnetwork.xrefresh_out_p.gate holdoutp 1g
 rholdrefresh_out_n xnetwork.xrefresh_out_n.gate holdoutn 1g
 rholdloadsamplep xloadsamplep.gate holdoutp 1g

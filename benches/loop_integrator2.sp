@@ -82,18 +82,12 @@ rholdsample_inp xnetwork.xsample_inp.gate holdinp 1g
 rholdsample_inn xnetwork.xsample_inn.gate holdinn 1g
 rholdsample_outn xnetwork.xsample_outn.gate holdoutn 1g
 rholdsample_outp xnetwork.xsample_outp.gate holdoutp 1g
-rholdreset_inp xnetwork.xreset_inp.gate holdvcm 1g
-rholdreset_inn xnetwork.xreset_inn.gate holdvcm 1g
-rholdreset_outn xnetwork.xreset_outn.gate holdvcm 1g
-rholdreset_outp xnetwork.xreset_outp.gate holdvcm 1g
-rholdrefresh_vcm_p xnetwork.xrefresh_vcm_p.gate holdvcm 1g
-rholdrefresh_vcm_n xnetwork.xrefresh_vcm_n.gate holdvcm 1g
+rholdreset_gate xnetwork.reset_gate holdvcm 1g
 rholdrefresh_out_p xnetwork.xrefresh_out_p.gate holdoutp 1g
 rholdrefresh_out_n xnetwork.xrefresh_out_n.gate holdoutn 1g
 rholdstagesamplep xstage.xsamplep.gate holdoutp 1g
 rholdstagesamplen xstage.xsamplen.gate holdoutn 1g
-rholdstageresetp xstage.xresetp.gate holdvcm 1g
-rholdstageresetn xstage.xresetn.gate holdvcm 1g
+rholdstagereset_gate xstage.reset_gate holdvcm 1g
 rholdloadsamplep xloadsamplep.gate holdoutp 1g
 rholdloadsamplen xloadsamplen.gate holdoutn 1g
 rholdloadresetp xloadresetp.gate holdvcm 1g

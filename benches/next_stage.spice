@@ -13,8 +13,9 @@ xinv5 resetb reset vdd vss bench_inverter
 * 2 pF per side, taken in phase 2 and reset to vcm in phase 1
 xsamplep inp outp sample sampleb vdd vss switch_boot
 xsamplen inn outn sample sampleb vdd vss switch_boot
-xresetp vcm outp reset resetb vdd vss switch_boot
-xresetn vcm outn reset resetb vdd vss switch_boot
+xreset_gate vcm reset_gate reset resetb vdd vss switch_boot_gate
+xresetp vcm reset_gate outp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xresetn vcm reset_gate outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 .ends next_stage

@@ -17,11 +17,12 @@ xsample_fbp fbp plate_fbp p1 p1b vdd vss switch_boot
 xiso_inp iso_inp plate_inp vss sky130_fd_pr__res_high_po w=1.41 l=86
 xiso_inn iso_inn plate_inn vss sky130_fd_pr__res_high_po w=1.41 l=86
 
-* phase 2, left plates to vcm
-xreset_inp vcm plate_inp p2 p2b vdd vss switch_boot
-xreset_inn vcm plate_inn p2 p2b vdd vss switch_boot
-xreset_fbn vcm plate_fbn p2 p2b vdd vss switch_boot
-xreset_fbp vcm plate_fbp p2 p2b vdd vss switch_boot
+* phase 2, left plates to vcm on one bootstrap
+xreset_gate vcm reset_gate p2 p2b vdd vss switch_boot_gate
+xreset_inp vcm reset_gate plate_inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the main device of switch_boot
+xreset_inn vcm reset_gate plate_inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
+xreset_fbn vcm reset_gate plate_fbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
+xreset_fbp vcm reset_gate plate_fbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
 
 * right plates, to vcmi on p1e and to the summing nodes on p2e
 xground_n right_n p1e vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.83 kohm at ss_hot, 5 ns with 6 pF
@@ -148,33 +149,15 @@ xsense_n cmfb outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF
 * CMFB refresh, vcm and cmref in phase 1, across the sense capacitors in phase 2
 xrefresh_p refresh_top_p refresh_p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF
 xrefresh_n refresh_top_n refresh_n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF
-xrefresh_vcm_p vcm refresh_p p1 p1b vdd vss switch_boot
-xrefresh_vcm_n vcm refresh_n p1 p1b vdd vss switch_boot
+xrefresh_gate vcm refresh_gate p1 p1b vdd vss switch_boot_gate
+xrefresh_vcm_p vcm refresh_gate refresh_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the main device of switch_boot
+xrefresh_vcm_n vcm refresh_gate refresh_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
 xrefresh_out_p outp refresh_p p2 p2b vdd vss switch_boot
 xrefresh_out_n outn refresh_n p2 p2b vdd vss switch_boot
 xrefresh_ref_p refresh_top_p p1 cmref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 37 kohm at ss_cold near 0.7 V, 9 ns with 0.25 pF
 xrefresh_ref_n refresh_top_n p1 cmref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
 xrefresh_fb_p refresh_top_p p2 cmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
 xrefresh_fb_n refresh_top_n p2 cmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
-
-* wire loads (estimates), with 2 percent of each MIM on its bottom-plate net
-cw_iso_inp iso_inp vss 10f
-cw_iso_inn iso_inn vss 10f
-cw_plate_inp plate_inp vss 65f
-cw_plate_inn plate_inn vss 65f
-cw_plate_fbn plate_fbn vss 65f
-cw_plate_fbp plate_fbp vss 65f
-cw_right_n right_n vss 15f
-cw_right_p right_p vss 15f
-cw_sumn sumn vss 20f
-cw_sump sump vss 20f
-cw_outp outp vss 900f
-cw_outn outn vss 900f
-cw_cmfb cmfb vss 15f
-cw_refresh_p refresh_p vss 10f
-cw_refresh_n refresh_n vss 10f
-cw_refresh_top_p refresh_top_p vss 3f
-cw_refresh_top_n refresh_top_n vss 3f
 
 .ends integrator1_network
 

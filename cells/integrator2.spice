@@ -10,11 +10,12 @@ xsample_inn inn plate_inn p2 p2b vdd vss switch_boot
 xsample_outn outn plate_outn p2 p2b vdd vss switch_boot
 xsample_outp outp plate_outp p2 p2b vdd vss switch_boot
 
-* phase 1, left plates to vcm
-xreset_inp vcm plate_inp p1 p1b vdd vss switch_boot
-xreset_inn vcm plate_inn p1 p1b vdd vss switch_boot
-xreset_outn vcm plate_outn p1 p1b vdd vss switch_boot
-xreset_outp vcm plate_outp p1 p1b vdd vss switch_boot
+* phase 1, left plates and the CMFB refresh capacitors to vcm on one bootstrap
+xreset_gate vcm reset_gate p1 p1b vdd vss switch_boot_gate
+xreset_inp vcm reset_gate plate_inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the main device of switch_boot
+xreset_inn vcm reset_gate plate_inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
+xreset_outn vcm reset_gate plate_outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
+xreset_outp vcm reset_gate plate_outp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
 
 * right plates, to vcmi on p2e and to the summing nodes on p1e
 xground_n right_n p2e vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in integrator1, 4 ns with 4 pF
@@ -81,8 +82,8 @@ xsense_n cmfb outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF
 * CMFB refresh, vcm and cmref in phase 1, across the sense capacitors in phase 2
 xrefresh_p refresh_top_p refresh_p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF
 xrefresh_n refresh_top_n refresh_n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF
-xrefresh_vcm_p vcm refresh_p p1 p1b vdd vss switch_boot
-xrefresh_vcm_n vcm refresh_n p1 p1b vdd vss switch_boot
+xrefresh_vcm_p vcm reset_gate refresh_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
+xrefresh_vcm_n vcm reset_gate refresh_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
 xrefresh_out_p outp refresh_p p2 p2b vdd vss switch_boot
 xrefresh_out_n outn refresh_n p2 p2b vdd vss switch_boot
 xrefresh_ref_p refresh_top_p p1 cmref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 37 kohm at ss_cold near 0.7 V, 9 ns with 0.25 pF

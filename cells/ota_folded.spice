@@ -69,26 +69,4 @@ xdecouple_nc bias_nc vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF
 xdecouple_p bias_p vdd sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF
 xdecouple_pc bias_pc vdd sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF
 
-* wire loads (estimates), dropped once the block is drawn
-cw_tail tail vss 25f
-cw_fold_p fold_p vss 20f
-cw_fold_n fold_n vss 20f
-cw_foot_p foot_p vss 5f
-cw_foot_n foot_n vss 5f
-cw_load_p load_p vss 5f
-cw_load_n load_n vss 5f
-cw_bias_p bias_p vss 15f
-cw_bias_pc bias_pc vss 10f
-cw_bias_nc bias_nc vss 10f
-cw_diode_p diode_p vss 2f
-cw_replica_nc replica_nc vss 2f
-cw_replica_pc replica_pc vss 2f
-cw_foot_nc foot_nc vss 5f
-cw_foot_ref foot_ref vss 5f
-cw_vdd vdd vss 20f $ bottom plates of the two MIMs on vdd, 2 percent
-
-* bottom plates of the differential load, 2 percent
-cb_band_p outn vss 0.1p
-cb_band_n outp vss 0.1p
-
 .ends ota_folded
