@@ -4,11 +4,13 @@ CONFIG  := signoff/channel.toml
 CORNER  ?= tt
 SIGNOFF := signoff
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
+GDS     := build/gds/integrator1.gds
 
 BENCHES := response prefilter ripple settle noise clocks boot startup \
            loop_prefilter loop_integrator1 loop_integrator2 headroom_miller headroom_folded
 
-.PHONY: all sim check test signoff pending optable lock $(BENCHES)
+.PHONY: all sim check test signoff signoff-channel signoff-integrator1 layout layout-png pending optable lock crossings $(BENCHES)
 
 all: check
 
@@ -22,8 +24,21 @@ sim:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# both configurations at once, each printing its own report when it ends
+signoff: layout
+	$(MAKE) --no-print-directory -k -j2 --output-sync=target signoff-channel signoff-integrator1
+
+signoff-channel:
+	$(SIGNOFF) run signoff/channel.toml
+
+signoff-integrator1: layout
+	$(SIGNOFF) run signoff/integrator1.toml
+
+layout:
+	$(PYTHON_EXE) layout/integrator1.py --output $(GDS)
+
+layout-png: layout
+	$(PYTHON_EXE) layout/integrator1.py --output $(GDS) --png doc/integrator1_layout.png
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -22,13 +22,19 @@ vnext vddnext 0 pwl(0 0 20u {vdd})
 vnextcm cmnext 0 {vdd/2}
 xnext outp outn loadp loadn sample cmnext vddnext vss next_stage
 
+* The output offset and the ripple of a mismatch sample are tenths of a millivolt and microvolts left by
+* charge balances over hundreds of periods, so the time-step error must be small against them. Seed 1
+* read 68.4 dB and +0.48 mV at the default tolerances and 65.0 dB and -0.45 mV at reltol 1e-4. These
+* settings read 65.9 dB and -0.45 mV at 0.7 of the cost of the latter.
+.options reltol=1e-4 trtol=15
+
 .control
 set num_threads=1
 save v(xdut.vcm) v(vdd) v(loadp) v(loadn) v(sample) v(vdd)
 option klu
-tran 200n 1.51m 0.45m
-meas tran vcm_mean avg v(xdut.vcm) from=0.5m to=1.5m
-meas tran vdd_mean avg v(vdd) from=0.5m to=1.5m
+tran 200n 1.41m 0.35m
+meas tran vcm_mean avg v(xdut.vcm) from=0.4m to=1.4m
+meas tran vdd_mean avg v(vdd) from=0.4m to=1.4m
 let vcm_error_mv = 1000*(vcm_mean - vdd_mean/2)
 print vcm_error_mv
 let out = v(loadp) - v(loadn)

@@ -81,6 +81,9 @@ below is fixed in the design, and the last column names the bench or test that c
      - No row holds the corner frequency with the extracted integrator1. Wiring of 90 fF across each 3 pF Cfb
        would move the corner 1.5 % against 0.3 % budgeted, with DRC, LVS and the schematic row all clean.
      - Drawn block could ship outside the limit.
-     - A configuration of kind analog for integrator1 with response.f3db_hz from 3880 to 4120 Hz on the
-       channel with the extracted netlist, at every corner.
-     - not built yet; listed in signoff/pending
+     - integrator1 is drawn, and its own sign-off runs the channel's response bench with the netlist
+       extracted from the layout in place of the schematic, holding the corner within 3880 to 4120 Hz at
+       every corner. The same sign-off runs the ripple bench at tt with the extracted block, because the
+       corner row can't see unbalanced coupling onto the right plates and summing nodes.
+     - corner_frequency_extracted at every corner; ripple_rejection_extracted and output_offset_extracted
+       at tt

@@ -108,6 +108,18 @@ def average_power_mw(time, current, volts, start, stop):
     return 1e3 * volts * np.trapezoid(drawn, span) / (stop - start)
 
 
+def charge_power_mw(time, charge, volts, start, stop):
+    """Mean power from the charge (C) drawn from the supply by start and by stop, in mW.
+
+    The bench integrates the supply current on a capacitor, so the charge comes from the
+    simulator's own integration and holds at any time step.
+    """
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the power window {start:g} to {stop:g} s lies outside the run")
+    drawn = np.interp(stop, time, charge) - np.interp(start, time, charge)
+    return 1e3 * volts * drawn / (stop - start)
+
+
 def residual_pct(final, settled, start):
     """What is left of a step at the end of a phase, as a share of the step."""
     step = settled - start

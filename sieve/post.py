@@ -10,7 +10,9 @@ import numpy as np
 from . import measure, settle_plan
 
 CLOCK_HZ = 256e3
-RECORD_START = 0.5e-3
+# The record starts this long after the deck's first saved point (the start of its tran), so that the deck
+# alone sets the lead-in and the first sampling edge of the record is always inside the data.
+RECORD_AFTER_SAVE = 50e-6
 RECORD_SAMPLES = 256
 TONES_HZ = (1e3, 2e3, 3e3, 4e3, 5e3)
 RIPPLE_HZ = 1e3
@@ -24,12 +26,13 @@ def sampled(folder, name, columns):
     table = measure.read_table(folder / f"{name}.dat", ["time", "clock", *columns])
     volts = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     edges = measure.crossings(table["time"], table["clock"], volts / 2, "fall")
-    instants = measure.instants_in(edges, RECORD_START, RECORD_SAMPLES, 1 / CLOCK_HZ) - GUARD
+    start = table["time"][0] + RECORD_AFTER_SAVE
+    instants = measure.instants_in(edges, start, RECORD_SAMPLES, 1 / CLOCK_HZ) - GUARD
     return table, instants, {column: measure.at_times(table["time"], table[column], instants) for column in columns}
 
 
 def response(folder):
-    table, instants, samples = sampled(folder, "response", ["out", "emf", "supply"])
+    table, instants, samples = sampled(folder, "response", ["out", "emf", "charge"])
     figures = {}
     for frequency in TONES_HZ:
         figures[f"gain_{frequency / 1e3:.0f}k_db"] = measure.gain_db(
@@ -37,7 +40,7 @@ def response(folder):
     figures["f3db_hz"] = measure.corner_hz(TONES_HZ[2:], [figures[f"gain_{k}k_db"] for k in (3, 4, 5)])
     stop = instants[0] + RECORD_SAMPLES / CLOCK_HZ
     volts = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    figures["power_mw"] = measure.average_power_mw(table["time"], table["supply"], volts, instants[0], stop)
+    figures["power_mw"] = measure.charge_power_mw(table["time"], table["charge"], volts, instants[0], stop)
     return figures
 
 

@@ -119,6 +119,16 @@ def test_average_power_of_a_pulsed_current():
         measure.average_power_mw(time, current, 1.8, 0, 5e-6)
 
 
+def test_power_from_the_drawn_charge():
+    time = np.linspace(0, 4e-6, 401)
+    charge = 100e-6 * time + 20e-12 * np.floor(time / 1e-6)
+    assert measure.charge_power_mw(time, charge, 1.8, 0, 4e-6) == pytest.approx(1.8 * (0.1 + 0.02 * 4 / 4), rel=1e-6)
+    assert measure.charge_power_mw(time, charge, 1.8, 0.5e-6, 2.5e-6) == pytest.approx(1.8 * (0.1 + 0.02), rel=1e-6)
+    assert measure.charge_power_mw(time, -charge, 1.8, 0.5e-6, 2.5e-6) < 0
+    with pytest.raises(measure.MeasureError):
+        measure.charge_power_mw(time, charge, 1.8, 1e-6, 5e-6)
+
+
 def test_residual_is_a_share_of_the_step():
     assert measure.residual_pct(1.0005, 1.0, 0.0) == pytest.approx(0.05)
     assert measure.residual_pct(0.9995, 1.0, 2.0) == pytest.approx(0.05)

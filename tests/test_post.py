@@ -30,17 +30,33 @@ def held_channel(gain_of, steps=40, periods=400):
 def test_response_reads_gains_at_the_falling_edge(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     time, clock, emf, out = held_channel(lambda f: -10 * math.log10(1 + (f / 4000) ** 4))
-    write(tmp_path / "response.dat", {"time": time, "clock": clock, "out": out, "emf": emf, "supply": np.full_like(time, 250e-6)})
+    write(tmp_path / "response.dat", {"time": time, "clock": clock, "out": out, "emf": emf, "charge": 250e-6 * time})
     figures = post.response(tmp_path)
     assert figures["gain_2k_db"] == pytest.approx(-0.2633, abs=0.01)
     assert figures["f3db_hz"] == pytest.approx(4000, rel=2e-3)
     assert figures["power_mw"] == pytest.approx(0.45, rel=1e-6)
 
 
+def test_response_record_follows_the_first_saved_point(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time, clock, emf, out = held_channel(lambda f: -10 * math.log10(1 + (f / 4000) ** 4))
+    late = time >= 100 * PERIOD
+    write(tmp_path / "response.dat", {"time": time[late], "clock": clock[late], "out": out[late], "emf": emf[late],
+                                      "charge": 250e-6 * time[late] + 1e-9})
+    figures = post.response(tmp_path)
+    assert figures["f3db_hz"] == pytest.approx(4000, rel=2e-3)
+    assert figures["power_mw"] == pytest.approx(0.45, rel=1e-6)
+    short = time < 300 * PERIOD
+    write(tmp_path / "response.dat", {"time": time[late & short], "clock": clock[late & short],
+                                      "out": out[late & short], "emf": emf[late & short], "charge": time[late & short]})
+    with pytest.raises(post.measure.MeasureError):
+        post.response(tmp_path)
+
+
 def test_response_fails_when_the_edges_are_swapped(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     time, clock, emf, out = held_channel(lambda f: 0.0)
-    write(tmp_path / "response.dat", {"time": time, "clock": 1.8 - clock, "out": out, "emf": emf, "supply": np.zeros_like(time)})
+    write(tmp_path / "response.dat", {"time": time, "clock": 1.8 - clock, "out": out, "emf": emf, "charge": np.zeros_like(time)})
     with pytest.raises(post.measure.MeasureError):
         post.response(tmp_path)
 
