@@ -39,8 +39,7 @@ vnext vddnext 0 pwl(0 0 20u {vdd})
 vnextcm cmnext 0 {vdd/2}
 xnext outp outn loadp loadn sample cmnext vddnext vss next_stage
 
-* trtol 15 moves the gains by less than 0.005 dB and the corner by 2 Hz at tt, and takes 40 percent fewer
-* time points.
+* 40 percent fewer time points, gains within 0.005 dB (simulation time notes)
 .options trtol=15
 
 .control

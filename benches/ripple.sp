@@ -22,11 +22,9 @@ vnext vddnext 0 pwl(0 0 20u {vdd})
 vnextcm cmnext 0 {vdd/2}
 xnext outp outn loadp loadn sample cmnext vddnext vss next_stage
 
-* The output offset and the ripple of a mismatch sample are tenths of a millivolt and microvolts left by
-* charge balances over hundreds of periods, so the time-step error must be small against them. Seed 1
-* read 68.4 dB and +0.48 mV at the default tolerances and 65.0 dB and -0.45 mV at reltol 1e-4. These
-* settings read 65.9 dB and -0.45 mV at 0.7 of the cost of the latter.
-.options reltol=1e-4 trtol=15
+* The offset and ripple of a mismatch sample are charge balances over hundreds of periods, and at the
+* default tolerances they follow the time step (simulation time notes).
+.options reltol=1e-4 trtol=15 chgtol=1e-13
 
 .control
 set num_threads=1
