@@ -6,6 +6,10 @@ SIGNOFF := signoff
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 GDS     := build/gds/integrator1.gds
+CORES   := $(shell nproc)
+# a third of the cores for integrator1's five extracted runs, the rest for the channel
+I1_CORES := $(shell n=$(CORES); echo $$(( (n + 1) / 3 )))
+CH_CORES := $(shell n=$(CORES); echo $$(( n - (n + 1) / 3 )))
 
 BENCHES := response prefilter ripple settle noise clocks boot startup \
            loop_prefilter loop_integrator1 loop_integrator2 headroom_miller headroom_folded
@@ -29,13 +33,16 @@ signoff: layout
 	$(MAKE) --no-print-directory -k -j2 --output-sync=target signoff-channel signoff-integrator1
 
 signoff-channel:
-	$(SIGNOFF) run signoff/channel.toml
+	$(SIGNOFF) run signoff/channel.toml -j $(CH_CORES)
 
 signoff-integrator1: layout
-	$(SIGNOFF) run signoff/integrator1.toml
+	$(SIGNOFF) run signoff/integrator1.toml -j $(I1_CORES)
 
 layout:
 	$(PYTHON_EXE) layout/integrator1.py --output $(GDS)
+
+crossings:
+	PYTHON=$(PYTHON) crossings/run.sh
 
 layout-png: layout
 	$(PYTHON_EXE) layout/integrator1.py --output $(GDS) --png doc/integrator1_layout.png

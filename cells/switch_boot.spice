@@ -8,7 +8,7 @@
 xboot top bot sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, boost 95 percent of VDD on one main device, 83 percent on six
 
 * recharge while off
-xcharge top gate vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills the capacitor well within one phase
+xcharge top gate vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills within one phase, long so that the top plate holds through a 20 us phase at ff and 125 C
 xbottom bot phb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow, see below
 
 * connect while on

@@ -1,7 +1,46 @@
 Layout of integrator1
 =====================
 
-FLOORPLAN
+integrator1 is drawn as one cell by ``layout/integrator1.py``, which places and wires every device with
+klayout.db alone (``make layout`` writes ``build/gds/integrator1.gds``). The devices are drawn by our own
+generators in ``layout/devices.py``, and the OTA and the bootstrapped switches are sub-cells of their own
+(``layout/ota_folded.py``, ``layout/switches.py``).
+
+.. image:: integrator1_layout.png
+
+Capacitor array
+---------------
+
+Cin, Cfb and CI1 of both halves sit in one array of 1 pF unit MIMs (22.21 um square) at a 25 um pitch,
+17 slots by 9. The outer ring and six inner slots are dummies with both plates on vss. The p half of every
+capacitor is its n half turned by 180 degrees about the centre, and each capacitor's n units sum to the
+centre, so both halves of Cin, Cfb and CI1 share one centroid. The script checks that on every run. The two
+trimmed CI1 units (22.21 by 5.665 um) share the centre slot.
+
+The top plates (right_n, right_p, sumn and sump) run on met5 strips over the rows and the bottom plates on
+met2 tracks under them. Both gather on collectors at the sides of the array. No clock line runs in or beside
+the array, because a femtofarad of unbalanced coupling onto a right plate or a summing node gives about
+0.6 mV of output offset. The extracted netlist puts less than 1.1 fF from any clock onto each of these four
+nets.
+
+Switches, OTA and clock lines
+-----------------------------
+
+The sampling switches and the resets stand in a column on the input side of the array, the OTA with its
+CMFB capacitors and refresh switches on the other. Each column has its shared bootstrap on the array's
+horizontal axis and its two halves mirrored about it. The supplies and clocks run as met3 lines along the
+array. Each clock runs under the array and its complement over it, at mirrored positions about the axis
+(p1 below and p1b above at 137.5 um from the axis, p2 and p2b at 140 um, p1e and p2e at 142.5 um), so that their edges
+couple into the two halves alike.
+
+In the OTA, the input pair is one diffusion of 32 fingers in ABBA groups of two in its own n-well on tail,
+and the two folding sinks are four rows in ABBA order. The long resistors are drawn as straight segments in
+series.
+
+Figures
+-------
+
+FIGURES_TABLE
 
 Netlists of the drawn block
 ---------------------------

@@ -81,19 +81,26 @@ step. Seed 1 of the ripple bench at tt gave:
      - 65.36
      - -0.4527
      - 1201
-   * - reltol 1e-4, trtol 15 (now used)
+   * - reltol 1e-4, trtol 15
      - 65.85
      - -0.4533
      - 547
-   * - RIPPLE_CHGTOL_ROW
+   * - reltol 1e-4, trtol 15, chgtol 1e-13 (now used)
+     - 64.97
+     - -0.4550
+     - 405
 
-The runs at reltol 1e-4 and below agree within 0.4 dB, while the defaults read 3 dB too high and gave the
-offset the wrong sign. The nominal runs, with no mismatch, are not affected, because their numerical
-errors are common mode. The ripple bench therefore now runs at reltol 1e-4 and trtol 15, which reads 0.5 dB
-above the reltol 1e-5 run, against a tenth of the margin of 1.0 dB. This tightens the bench and costs about
-40 % more than the defaults. The other figures of the mismatch samples were not affected, because no other
-row reads them. We also tried chgtol 1e-13 on the response bench. It halved the time points but moved the
-corner by 10 Hz, so it is not used.
+The runs with the time step held tight (reltol 1e-4 and below, or trtol 1) agree within 0.4 dB, while the
+defaults read 3 dB too high and gave the offset the wrong sign. The nominal runs, with no mismatch, do not
+show this, because their numerical errors are common mode. The ripple bench therefore now runs at reltol
+1e-4, trtol 15 and chgtol 1e-13, which reads 0.4 dB below the reltol 1e-5 run, against a tenth of the margin
+of 1.0 dB, and costs about the same as the defaults. SEED9_SENTENCE
+
+We also tried chgtol 1e-13 on the response bench at its default reltol. It halved the time points but moved
+the corner by 10 Hz, so it is not used there.
+
+The cpu_s figures above are ngspice's own, from runs that shared the machine with up to eleven others, so
+they compare only roughly.
 
 CI time
 -------

@@ -75,7 +75,7 @@ def draw_switch_boot_gate(layout):
 
     # pfets in the well on top
     pfets = [
-        ("p", 1, 0.15, 1, "top", "gate", "vdd"),    # xcharge
+        ("p", 1, 0.5, 1, "top", "gate", "vdd"),     # xcharge
         ("p", 1, 0.15, 1, "gate", "pass", "top"),   # xtop, also tied to the ntap
         ("p", 0.42, 0.15, 1, "pass", "gate", None),  # xkeep
     ]
