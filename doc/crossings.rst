@@ -222,10 +222,11 @@ this drift is read as a residual of 0.14 % of the step. At ff, 27 C and 1.62 V t
 less than 1 mV/us, and out1 is flat from 1.2 us after the edge. In a normal 1.95 us phase the gate falls
 by 0.12 V, which the boot testbench covers (399 ohm at x_ff_hot_low against its 500 ohm limit).
 
-We propose xcharge in switch_boot_gate at W/L = 1/0.5 (from 1/0.15), which cuts its leakage to 0.012 nA.
-The cell is unchanged here, because the change moves signed-off figures. The table compares the cell as
-it is with a copy that has only this change, both on the schematic, run with ``signoff sim`` on the same
-testbenches on 2026-12-24.
+xcharge in switch_boot_gate is now 1/0.5 (from 1/0.15), which cuts its leakage to 0.012 nA. The runs in
+the table above were made before this change. The table below compares the cell as it was with a copy that
+has only this change, both on the schematic, run with ``signoff sim`` on the same testbenches on
+2026-12-24. The case is kept in the channel's sign-off as the row switch_settling_fast_hot (settle at ff,
+125 C and 1.62 V).
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +234,7 @@ testbenches on 2026-12-24.
    * - Testbench
      - Corner
      - Figure
-     - Cell as it is
+     - Cell as it was
      - xcharge at 1/0.5
    * - settle
      - x_ff_hot_low
@@ -300,5 +301,4 @@ Two figures move the wrong way. The worst settling at ff_cold stays on cc in the
 grows a little, and the charge drawn at tt grows from 40 to 58 fC. Neither was traced further. Lengthening
 xkeep to 0.42/0.5 as well gives 0.0078 % at x_ff_hot_low, but it undoes part of the fix in the failure note
 "switch_boot drew charge from its input at turn-off" and raises the charge at ff_cold from 51 to 65 fC, so
-it is not proposed.
-
+it was not done.

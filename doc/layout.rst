@@ -40,7 +40,57 @@ series.
 Figures
 -------
 
-FIGURES_TABLE
+The figures below come from one clean-clone run of ``.ci/run`` on 2026-12-24, which ran
+``signoff run signoff/integrator1.toml`` (extracted, C only) and ``signoff run signoff/channel.toml``
+(schematic) side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area (integrator1.area_um2)
+     - 227,383 um2
+   * - Extracted wiring capacitance (integrator1.wiring_fF)
+     - 13,862 fF
+   * - Ripple rejection at tt, extracted
+     - 85.0 dB (at least 55)
+   * - Output offset at tt, extracted
+     - +0.072 mV (within +-1 mV)
+
+Most of the wiring capacitance is the plates' own wiring, about 43 fF on every unit MIM. Every unit gets the
+same, so CI1/Cin stays at 14.41 against 14.42 designed, and the corner moves by a few hertz only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f3db_hz, schematic
+     - f3db_hz, integrator1 extracted
+     - gain_2k_db, schematic
+     - gain_2k_db, extracted
+   * - tt
+     - 3999.66
+     - 3998.55
+     - -0.2649
+     - -0.2679
+   * - ss_cold
+     - 3987.55
+     - 3990.14
+     - -0.2733
+     - -0.2701
+   * - ss_hot
+     - 3985.66
+     - 3986.35
+     - -0.2665
+     - -0.2644
+   * - ff_cold
+     - 3992.63
+     - 3994.81
+     - -0.2866
+     - -0.2839
+
+The limit on both is 3880 to 4120 Hz.
 
 Netlists of the drawn block
 ---------------------------

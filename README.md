@@ -48,12 +48,55 @@ stage samples it in phase 2 from the `sample` port.
 
 ## Results
 
-RESULTS_TABLE
+The table is the sign-off's own, from one clean-clone run of `.ci/run` on 2026-12-24: the channel rows on
+the schematic (`signoff/channel.toml`) and the last three with integrator1 extracted from its layout
+(`signoff/integrator1.toml`, which also passed DRC, LVS and its layout fault). "Worst" is over the four
+corners, or over the ten mismatch samples where the row says so. integrator1 measures 227,383 um2 with
+13,862 fF of extracted wiring; `doc/layout.rst` compares the corner, schematic against extracted, at
+every corner. THD and model agreement wait for the error model (signoff/pending).
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| -3 dB corner of the transistor channel, 4 kHz within 3 percent | at least 3880, at most 4120 Hz | 3985.7 | ss_hot | met on the schematic |
+| gain at 2 kHz of the transistor channel, design -0.264 dB within 0.2 dB | at least -0.464, at most -0.064 dB | -0.26486 | tt | met on the schematic |
+| gain at 2 kHz of the transistor channel, design -0.264 dB within 0.2 dB | at least -0.464, at most -0.064 dB | -0.28656 | ff_cold | met on the schematic |
+| transistor prefilter, loss at 256 kHz against its low-frequency gain | at least 40 dB | 42.81 | ff_cold | met on the schematic |
+| transistor prefilter, low-frequency gain minus gain at 4 kHz | at least -0.1, at most 0.1 dB | 0.035604 | ss_hot | met on the schematic |
+| transistor channel, 20 mV ripple over its 1 kHz differential output | at least 55 dB | 115.17 | ss_hot | met on the schematic |
+| transistor channel with mismatch, 20 mV ripple over its 1 kHz differential output | at least 55 dB | 65.608 | tt sample 3 | met on the schematic |
+| stretch goal of the specification | at least 70 dB | 115.17 | ss_hot | met on the schematic (stretch) |
+| stretch goal of the specification, on the mismatch seeds | at least 70 dB | 65.608 | tt sample 3 | missed on the schematic (stretch) |
+| estimate: .noise of the prefilter and OTAs plus computed sampled kT/C of every switched capacitor | at most 50 uVrms | 39.9 | ff_cold temp=125 | met on the schematic |
+| stretch goal of the specification, same estimate | at most 30 uVrms | 39.9 | ff_cold temp=125 | missed on the schematic (stretch) |
+| error model, 1 kHz at 1 Vpp differential, parameters from this corner's block runs | at most -66 dB | - | - | not measured |
+| magnitude of model minus transistor channel gain at 2 kHz | at most 0.1 dB | - | - | not measured |
+| transistor channel with clock running, from the supply current averaged over whole clock periods | at most 0.9 mW | 0.45767 | tt | met on the schematic |
+| worst residual at the end of a phase as a share of its step; 0.05 percent sits below the THD limit | at most 0.05 % | 0.02919 | ff_cold | met on the schematic |
+| phase margin of the Miller OTA's differential loop in the prefilter | at least 60 deg | 72.584 | ff_cold | met |
+| phase margin of the Miller OTA's common-mode loop | at least 45 deg | 81.371 | ff_cold | met |
+| phase margin of the first folded-cascode OTA's differential loop, worse phase | at least 60 deg | 87.24 | ff_cold | met on the schematic |
+| phase margin of the first folded-cascode OTA's common-mode loop | at least 45 deg | 53.675 | ss_hot | met on the schematic |
+| phase margin of the second folded-cascode OTA's differential loop, worse phase, with the 2 pF load | at least 60 deg | 87.895 | ff_cold | met on the schematic |
+| phase margin of the second folded-cascode OTA's common-mode loop | at least 45 deg | 86.117 | ss_cold | met on the schematic |
+| least gap between the two phases, at either edge | at least 5 ns | 8.71 | ff_cold | met on the schematic |
+| least lead of each early phase's falling edge over its phase's | at least 2 ns | 4.87 | ff_cold | met on the schematic |
+| shortest high time of either phase | at least 1.85 us | 1.9208 | ss_hot | met on the schematic |
+| prefilter output common mode from vcm after the source common mode rises from 0 V behind the supply | at most 50 mV | 8.5575 | ss_cold | met on the schematic |
+| prefilter passband gain error of a 1 kHz tone after that late start | at least -0.1, at most 0.1 dB | -0.015516 | ff_cold | met on the schematic |
+| least drain-source margin over vdsat of the Miller OTA's saturated devices | at least 50 mV | 94.064 | ss_cold vdd=1.6 | met on the schematic |
+| least drain-source margin over vdsat of the folded-cascode OTA's saturated devices | at least 50 mV | 124.95 | ss_cold vdd=1.6 | met on the schematic |
+| switch_settling at ff, 125 C and 1.62 V, found by the crossing runs | at most 0.05 % | 0.033156 | ff_cold temp=125 vdd=1.62 | met on the schematic |
+| largest on-resistance of switch_boot with its low-impedance side anywhere from 0.2 to 1.2 V | at most 500 ohm | 387.25 | ss_hot | met on the schematic |
+| -3 dB corner of the transistor channel with integrator1 extracted from its layout, 4 kHz within 3 percent | at least 3880, at most 4120 Hz | 3986.3 | ss_hot | met |
+| 20 mV ripple at 1 kHz on vdd over the differential output, with integrator1 extracted | at least 55 dB | 84.975 | tt | met |
+| mean differential output with the inputs at rest, with integrator1 extracted | at least -1, at most 1 mV | 0.07199 | tt | met |
 
 ## Set-up and test
 
-The benches need ngspice (45) with the SKY130 kit under `$PDK_ROOT`, and the sign-off needs `signoff`, the
-workplace's sign-off command, which the project does not ship. Only a last line of `SIGNOFF PASS` from
+The benches need ngspice (45) with the SKY130 kit under `$PDK_ROOT`, the layout scripts need a Python with the
+`klayout` module (`$PYTHON_EXE`, else `pip install klayout`), and the sign-off needs `signoff`, the
+workplace's sign-off command, which the project does not ship. It runs Magic, netgen and KLayout for the
+layout checks. Only a last line of `SIGNOFF PASS` from
 `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
 
 ```
@@ -67,11 +110,17 @@ The test command, which CI runs through `.ci/run`, is
 make check
 ```
 
-It runs the pytest checks of the measurement and noise code, then `signoff run signoff/channel.toml`, then
-prints `signoff/pending`. CI_TIME
+It runs the pytest checks of the measurement and noise code, draws integrator1 (`make layout`), runs
+`signoff run signoff/channel.toml` (the schematic channel) and `signoff run signoff/integrator1.toml` (DRC,
+LVS and extraction of integrator1, and the channel with the extracted integrator1) side by side, then prints
+`signoff/pending`. On 8 cores, one clean-clone run of `.ci/run` on 2026-12-24 took 2630 s (44 min) and
+244.8 CPU-min, over the aim of 30 min and 200 CPU-min (`doc/simulation_time.rst`). By its CPU time the same work
+would take about two hours on two cores.
 
 `make sim` runs the response bench at tt and prints the gains. `make BENCH CORNER=ss_cold` runs one bench
 at one corner, and `make optable` writes the operating-point tables in `doc/operating_points.rst`.
+`make layout-png` redraws `doc/integrator1_layout.png`. `make crossings`, which CI does not run, runs each
+block's shortest bench at the crossing corners and writes `doc/crossings.rst`.
 
 ## Layout of the repository
 
@@ -80,6 +129,8 @@ at one corner, and `make optable` writes the operating-point tables in `doc/oper
 | cells | one hand-written ngspice subcircuit a block |
 | benches | ngspice testbenches, one for each figure of the sign-off |
 | sieve | measurement code of the benches, the noise estimate and the biquad's difference equations |
-| signoff | the sign-off configuration, its locked limits and the list of open items |
+| layout | klayout.db scripts that draw integrator1 |
+| signoff | the sign-off configurations, their locked limits and the list of open items |
+| crossings | the configuration and script of the crossing runs |
 | tests | pytest checks, and the planted faults in tests/faults |
-| doc | design review, failure notes and operating points |
+| doc | design review, layout and simulation-time notes, crossing runs, failure notes and operating points |
