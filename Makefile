@@ -29,7 +29,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # both configurations at once, each printing its own report when it ends
-signoff: layout
+signoff:
 	$(MAKE) --no-print-directory -k -j2 --output-sync=target signoff-channel signoff-integrator1
 
 signoff-channel:
@@ -44,7 +44,7 @@ layout:
 crossings:
 	PYTHON=$(PYTHON) crossings/run.sh
 
-layout-png: layout
+layout-png:
 	$(PYTHON_EXE) layout/integrator1.py --output $(GDS) --png doc/integrator1_layout.png
 
 pending:

@@ -442,6 +442,15 @@ def contact(cell, bottom, top, x, y, size=0.5):
     return stack_at(cell, bottom, top, snap(x) - half, snap(y) - half, snap(x) + half, snap(y) + half)
 
 
+def track_order(pins, order=None):
+    """Nets in `order` first, then the others of pins in their first use."""
+    nets = list(order or [])
+    for net, *_ in pins:
+        if net not in nets:
+            nets.append(net)
+    return nets
+
+
 def channel(cell, pins, bottom, pitch=0.62, width=0.32, order=None, reach=None):
     """Route nets through a channel of horizontal met1 tracks above y = `bottom` um.
 
@@ -452,10 +461,7 @@ def channel(cell, pins, bottom, pitch=0.62, width=0.32, order=None, reach=None):
     net to the x range its track must also cover (ports, capacitors).
     Returns net -> track box in um (x1, y1, x2, y2).
     """
-    nets = list(order or [])
-    for net, _, _ in pins:
-        if net not in nets:
-            nets.append(net)
+    nets = track_order(pins, order)
     half = width / 2
     tracks = {}
     for index, net in enumerate(nets):
@@ -528,10 +534,7 @@ def route(cell, pins, bottom, order=None, reach=None, tracks="met2", branches="m
     track must cover. Returns net -> track box in um (x1, y1, x2, y2).
     """
     xs = allocate(pins, pitch)
-    nets = list(order or [])
-    for net, *_ in pins:
-        if net not in nets:
-            nets.append(net)
+    nets = track_order(pins, order)
     half = size / 2
     result = {}
     for index, net in enumerate(nets):

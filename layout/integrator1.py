@@ -281,27 +281,18 @@ def draw_integrator1(layout):
         iso, plate_in, plate_fb = ("iso_inp", "plate_inp", "plate_fbn") if n else ("iso_inn", "plate_inn", "plate_fbp")
         y_edge = (reset_band[1] if n else reset_band[3]) + sign * GAP
 
-        transform, y_edge = place_element(top, boot, column, y_edge, sign, +1, flip)
-        bring_pads(wiring, boot_terms, transform,
-                   {"a": data_in, "b": iso, "ph": "p1", "phb": "p1b", "vdd": "vdd", "vss": "vss"}, left_x,
-                   ports={data_in}, port_x=port_x)
-
-        transform, y_edge = place_element(top, reset, column, y_edge, sign, +1, flip)
-        bring_pads(wiring, reset_terms, transform,
-                   {"d": "vcm", "g": "reset_gate", "s": plate_in, "b": "vss"}, left_x)
-
-        # isolation resistor, three segments in series
-        transform, y_edge = place_element(top, resistor, column, y_edge, sign, +1, flip)
-        bring_pads(wiring, resistor_terms, transform, {"a": iso, "b": plate_in}, left_x)
-
-        transform, y_edge = place_element(top, boot, column, y_edge, sign, +1, flip)
-        bring_pads(wiring, boot_terms, transform,
-                   {"a": data_fb, "b": plate_fb, "ph": "p1", "phb": "p1b", "vdd": "vdd", "vss": "vss"}, left_x,
-                   ports={data_fb}, port_x=port_x)
-
-        transform, y_edge = place_element(top, reset, column, y_edge, sign, +1, flip)
-        bring_pads(wiring, reset_terms, transform,
-                   {"d": "vcm", "g": "reset_gate", "s": plate_fb, "b": "vss"}, left_x)
+        # sampling switch and reset of Cin, its isolation resistor, then those of Cfb
+        clocks = {"ph": "p1", "phb": "p1b", "vdd": "vdd", "vss": "vss"}
+        elements = [
+            (boot, boot_terms, {"a": data_in, "b": iso, **clocks}, {data_in}),
+            (reset, reset_terms, {"d": "vcm", "g": "reset_gate", "s": plate_in, "b": "vss"}, None),
+            (resistor, resistor_terms, {"a": iso, "b": plate_in}, None),
+            (boot, boot_terms, {"a": data_fb, "b": plate_fb, **clocks}, {data_fb}),
+            (reset, reset_terms, {"d": "vcm", "g": "reset_gate", "s": plate_fb, "b": "vss"}, None),
+        ]
+        for element, terminals, nets, ports in elements:
+            transform, y_edge = place_element(top, element, column, y_edge, sign, +1, flip)
+            bring_pads(wiring, terminals, transform, nets, left_x, ports=ports, port_x=port_x if ports else None)
 
     # right plates: spines past the array's collectors, then their switches. The clock
     # spines p1e and p2e lie beyond the right-plate and summing spines, so that those

@@ -98,16 +98,6 @@ def corner_hz(frequencies, gains_db, level=BUTTERWORTH_CORNER_DB):
     return math.exp(inside[0])
 
 
-def average_power_mw(time, current, volts, start, stop):
-    """Mean of volts times current (A, drawn from the supply) from start to stop, in mW."""
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"the power window {start:g} to {stop:g} s lies outside the run")
-    inside = (time > start) & (time < stop)
-    span = np.concatenate(([start], time[inside], [stop]))
-    drawn = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
-    return 1e3 * volts * np.trapezoid(drawn, span) / (stop - start)
-
-
 def charge_power_mw(time, charge, volts, start, stop):
     """Mean power from the charge (C) drawn from the supply by start and by stop, in mW.
 

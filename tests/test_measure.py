@@ -110,15 +110,6 @@ def test_corner_refuses_a_response_that_never_crosses():
 
 # power, residual, worst
 
-def test_average_power_of_a_pulsed_current():
-    time = np.linspace(0, 4e-6, 4001)
-    current = np.where((time % 2e-6) < 1e-6, 200e-6, 0.0)
-    assert measure.average_power_mw(time, current, 1.8, 0, 4e-6) == pytest.approx(0.18, rel=2e-3)
-    assert measure.average_power_mw(time, np.full_like(time, 100e-6), 1.8, 1e-6, 3e-6) == pytest.approx(0.18, rel=1e-9)
-    with pytest.raises(measure.MeasureError):
-        measure.average_power_mw(time, current, 1.8, 0, 5e-6)
-
-
 def test_power_from_the_drawn_charge():
     time = np.linspace(0, 4e-6, 401)
     charge = 100e-6 * time + 20e-12 * np.floor(time / 1e-6)
