@@ -58,8 +58,8 @@ The figures below come from one clean-clone run of ``.ci/run`` on 2026-12-24, wh
    * - Output offset at tt, extracted
      - +0.072 mV (within +-1 mV)
 
-Most of the wiring capacitance is the plates' own wiring, about 43 fF on every unit MIM. Every unit gets the
-same, so CI1/Cin stays at 14.41 against 14.42 designed, and the corner moves by a few hertz only:
+In the extracted netlist of that run, most of the wiring capacitance is the plates' own wiring, about 43 fF
+on every unit MIM. Every unit gets the same, so CI1/Cin stays at 14.41 against 14.42 designed, and the corner moves by a few hertz only:
 
 .. list-table::
    :header-rows: 1
@@ -111,8 +111,8 @@ well (0.16 pF on its tail, fold and bias nodes, and 0.1 pF a side for the bottom
 load capacitors). The extracted integrator1 shows what its drawn
 copy will add.
 
-The schematic figures before and after, both at tt on the schematic (``signoff sim signoff/channel.toml
-BENCH --corner tt`` on each version):
+The figures before and after, both at tt on the schematic, come from ``signoff sim signoff/channel.toml
+BENCH --corner tt`` on commit 34723e8 and on commit c64ecf2, run side by side on 2026-12-24:
 
 .. list-table::
    :header-rows: 1

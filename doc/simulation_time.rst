@@ -45,7 +45,7 @@ runs (ngspice directly on the decks that ``signoff sim`` writes, with the saved 
      - 0.0002 mW
      - 0.044 mW
 
-The sign-off's own response runs at tt, before (``signoff sim`` with trtol 7, record from 0.5 ms, power
+The sign-off's own response runs at tt on the schematic, before (``signoff sim`` with trtol 7, record from 0.5 ms, power
 by the trapezoid sum) and now (``.ci/run`` of 2026-12-24, which also carries the longer xcharge), read
 3994.35 and 3999.66 Hz, -0.2710 and -0.2649 dB, and 0.4576 and 0.4577 mW.
 
@@ -59,8 +59,8 @@ The ripple of a mismatch sample is a few microvolts at the output, what is left 
 hundreds of clock periods, and it turned out to depend on the time step. The nominal runs do not show this,
 because their numerical errors are common mode.
 
-We ran one sample (seed 1 at tt) at several settings with ngspice directly on the deck that the sign-off
-writes. Those runs lacked the sign-off's start-up file (``ngbehavior=hsa``), so their mismatch draw is not
+We ran one sample (seed 1 at tt, schematic) at several settings with ngspice directly on the deck that the
+sign-off writes, on 2026-12-24. Those runs lacked the sign-off's start-up file (``ngbehavior=hsa``), so their mismatch draw is not
 the sign-off's own, but they compare among themselves.
 
 .. list-table::
@@ -91,8 +91,9 @@ the sign-off's own, but they compare among themselves.
 The offset holds within a few microvolts, but the rejection reads 8 dB high once the time step is loose.
 The runs with the step held tight agree within 0.4 dB, and the settings now used read 0.4 dB below the
 reltol 1e-5 run, against a tenth of the margin of 1.0 dB. Seed 9 read 62.2 dB at reltol 1e-3 and trtol 15
-and 66.6 dB at the settings now used. In the sign-off's own runs at tt (``signoff sim`` with the defaults,
-record from 0.5 ms, then ``.ci/run`` with the new settings, record from 0.4 ms) the samples moved as follows.
+and 66.6 dB at the settings now used. In the sign-off's own runs at tt on the schematic (``signoff sim`` with the defaults and the record from
+0.5 ms on 2026-12-24, then the clean-clone ``.ci/run`` of 2026-12-24 with the new settings and the record
+from 0.4 ms) the samples moved as follows.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +170,8 @@ CI time
 
 A clean clone run as CI runs it (``.ci/run`` with an empty HOME, 8 cores, 2026-12-24) took 2630 s and
 244.8 CPU-min, against an aim of 30 min and 200 CPU-min, so CI misses both (listed in signoff/pending).
-Both sign-offs run side by side, the channel on five cores and integrator1 on three. The largest costs:
+Both sign-offs run side by side, the channel on five cores and integrator1 on three. The largest costs in
+that run, each ngspice's own cpu_s (schematic unless marked extracted):
 
 .. list-table::
    :header-rows: 1

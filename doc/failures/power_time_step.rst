@@ -2,7 +2,8 @@ Power figure that seemed to follow the time step
 ================================================
 
 The response bench took its power as the trapezoid sum of the supply current at the simulator's own time
-points. The sign-off's run at tt read 0.458 mW, and a run with trtol=15 had read 0.417 mW while the gains
+points. The sign-off's run at tt on the schematic (``signoff sim``, 2026-12-24) read 0.458 mW, and a run
+with trtol=15 had read 0.417 mW while the gains
 moved by less than 0.005 dB, so the figure looked as if it followed the time step.
 
 Runs of ngspice directly on the deck that the sign-off writes read 0.4163 mW by the trapezoid sum with
