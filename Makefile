@@ -7,9 +7,10 @@ PYTHON  ?= python3
 PYTHON_EXE ?= python3
 GDS     := build/gds/integrator1.gds
 CORES   := $(shell nproc)
-# a third of the cores for integrator1's five extracted runs, the rest for the channel
-I1_CORES := $(shell n=$(CORES); echo $$(( (n + 1) / 3 )))
-CH_CORES := $(shell n=$(CORES); echo $$(( n - (n + 1) / 3 )))
+# Both sign-offs run side by side. The channel's 23 long runs take every core; integrator1's five extracted
+# runs take a quarter more (at least one), so that no core idles while the channel's last runs finish.
+I1_CORES := $(shell n=$(CORES); echo $$(( n / 4 > 0 ? n / 4 : 1 )))
+CH_CORES := $(CORES)
 
 BENCHES := response prefilter ripple settle noise clocks boot startup \
            loop_prefilter loop_integrator1 loop_integrator2 headroom_miller headroom_folded
@@ -38,8 +39,12 @@ signoff-channel:
 signoff-integrator1: layout
 	$(SIGNOFF) run signoff/integrator1.toml -j $(I1_CORES)
 
+# the drawn integrator1, Magic's netlist of it, and that netlist with each transistor's fingers joined,
+# which integrator1's sign-off simulates (the merged = "" run asks signoff for Magic's own)
 layout:
 	$(PYTHON_EXE) layout/integrator1.py --output $(GDS)
+	$(SIGNOFF) extract signoff/integrator1.toml integrator1 -D merged=
+	$(PYTHON) layout/merge_fingers.py build/extracted/integrator1.spice build/extracted/integrator1_merged.spice
 
 crossings:
 	PYTHON=$(PYTHON) crossings/run.sh
