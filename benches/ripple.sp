@@ -30,9 +30,9 @@ xnext outp outn loadp loadn sample cmnext vddnext vss next_stage
 set num_threads=1
 save v(xdut.vcm) v(vdd) v(loadp) v(loadn) v(sample) v(vdd)
 option klu
-tran 200n 1.31m 0.25m
-meas tran vcm_mean avg v(xdut.vcm) from=0.3m to=1.3m
-meas tran vdd_mean avg v(vdd) from=0.3m to=1.3m
+tran 200n 1.41m 0.35m
+meas tran vcm_mean avg v(xdut.vcm) from=0.4m to=1.4m
+meas tran vdd_mean avg v(vdd) from=0.4m to=1.4m
 let vcm_error_mv = 1000*(vcm_mean - vdd_mean/2)
 print vcm_error_mv
 let out = v(loadp) - v(loadn)
