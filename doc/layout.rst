@@ -40,9 +40,10 @@ series.
 Figures
 -------
 
-The figures below come from one clean-clone run of ``.ci/run`` on 2026-12-24, which ran
+The figures below come from one clean-clone run of ``.ci/run`` on 2026-12-24 (commit a42e8b6), which ran
 ``signoff run signoff/integrator1.toml`` (extracted, C only) and ``signoff run signoff/channel.toml``
-(schematic) side by side.
+(schematic) side by side. integrator1's runs simulate Magic's netlist with the fingers of each transistor
+joined as the schematic draws them (``layout/merge_fingers.py``). Every wiring capacitance is kept.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +55,7 @@ The figures below come from one clean-clone run of ``.ci/run`` on 2026-12-24, wh
    * - Extracted wiring capacitance (integrator1.wiring_fF)
      - 13,862 fF
    * - Ripple rejection at tt, extracted
-     - 85.0 dB (at least 55)
+     - 85.2 dB (at least 55)
    * - Output offset at tt, extracted
      - +0.072 mV (within +-1 mV)
 
@@ -71,22 +72,22 @@ on every unit MIM. Every unit gets the same, so CI1/Cin stays at 14.41 against 1
      - gain_2k_db, extracted
    * - tt
      - 3999.66
-     - 3998.55
+     - 3999.40
      - -0.2649
-     - -0.2679
+     - -0.2675
    * - ss_cold
      - 3987.55
      - 3990.14
      - -0.2733
-     - -0.2701
+     - -0.2695
    * - ss_hot
      - 3985.66
-     - 3986.35
+     - 3986.70
      - -0.2665
-     - -0.2644
+     - -0.2643
    * - ff_cold
      - 3992.63
-     - 3994.81
+     - 3994.66
      - -0.2866
      - -0.2839
 

@@ -198,3 +198,156 @@ of 98), which makes a channel run about 1.7 times as costly, and ff_cold at -40 
 slowest corner throughout. The ripple fix above added about 40 % to fifteen runs. Ways still open are a
 netlist of our own with the parallel fingers merged (``extracted`` in the sign-off configuration), and
 ordering the long ff_cold runs first.
+
+What drives the Newton iterations
+---------------------------------
+
+The iterations were counted point by point: the response deck of the sign-off (schematic, ngspice run
+directly on it with the sign-off's start-up file, 2026-12-24) was stopped at every accepted point of one
+clock period from 95.3 us (``stop when`` with ``resume``, ``rusage traniter``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Accepted points
+     - Iterations
+     - Points that failed to converge
+     - Iterations spent on them
+   * - tt
+     - 175
+     - 1573
+     - 6
+     - 601 (38 %)
+   * - ff_cold
+     - 322
+     - 6762
+     - 34
+     - 5308 (78 %)
+
+A point that fails is retried with an eighth of the step only after 100 iterations: ngspice raises the
+transient iteration limit to at least 100 whatever itl4 says, which is why itl4 changed nothing. The
+failures sit at the phase edges, 5 to 45 ns after each clock edge. At tt they follow steps of about 0.7 ns
+across gate edges of about 1 ns, after which the trapezoidal rule rings from point to point on the
+bootstrap nodes. At ff_cold the same happens at nearly every edge of the clock generator: a lone
+nfet_01v8 of 0.15 um length and 0.84 um width or more, pulling 5 fF low, fails in this way at ff below
+-30 C with 1.8 V or more on its gate, and does not at tt or ss, at 0 C, at 1.62 V, at 0.18 um length, at
+0.42 um width or with 20 fF on its drain; the drain and source junctions play no part. The gear method
+avoids it on the lone device, but not in the channel.
+
+Nothing tried in the simulator's options removed the failures from the channel: abstol, vntol, reltol
+(up to 1e-2 on the lone device), gmin, rshunt, xmu from 0.2 to 0.45, gear, trtol from 1 to 30, maxord 1
+(backward Euler, three times the points) and a maximum step of 20 to 200 ns. The edges are the circuit's
+own, so the runs keep this cost, and ff_cold costs three to four times tt throughout.
+
+Second round of changes
+-----------------------
+
+integrator1's sign-off now simulates Magic's netlist with the fingers of each transistor joined as the
+schematic draws them (``layout/merge_fingers.py``, run by ``make layout``). 274 transistors become 115, and
+every wiring capacitance, MIM unit and resistor segment is kept. The sign-off's own LVS matches that netlist
+to the schematic and finds the same 13,862 fF of wiring. Both netlists were run side by side on the response
+deck at tt (ngspice on the sign-off's deck with its start-up file, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Magic's netlist
+     - Fingers joined
+     - Move
+     - Tenth of the margin
+   * - gain_2k_db
+     - -0.26791
+     - -0.26749
+     - 0.0004 dB
+     - 0.019 dB
+   * - f3db_hz
+     - 3998.55
+     - 3999.40
+     - 0.85 Hz
+     - 10.5 Hz
+   * - power_mw
+     - 0.458626
+     - 0.458642
+     - 0.00002 mW
+     - 0.044 mW
+   * - cpu_s
+     - 390
+     - 274
+     -
+     -
+
+Both sign-offs also run side by side with one run a core, a quarter of the cores for integrator1 and the
+rest for the channel. A run of ``.ci/run`` with the channel on every core and integrator1 on two more (ten
+runs on eight cores, 2026-12-24) took 35 to 50 % more CPU time a run than the same decks with eight at a
+time (the response bench at tt 392 against 262 cpu_s, at ff_cold 1341 against 972).
+
+Tried and not used
+------------------
+
+- The response bench on a 0.5 ms record with its tones at 2, 4, 6, 8 and 10 kHz (28 % shorter). Only even
+  kilohertz fit such a record, and a quadratic through the gains at 2, 4 and 6 kHz reads the corner of the
+  ideal response up to 7 Hz toward 4 kHz when the corner moves by 4 %, and 30 to 45 Hz off when the pole
+  Q moves by 10 %, against 1 Hz for the present fit through 3, 4 and 5 kHz.
+- The response record from 0.3 ms (7 % shorter): gains 0.002 to 0.003 dB and the corner 2 to 3 Hz further
+  from their settled values than from 0.4 ms, read on runs at tt, ss_hot and ff_cold.
+- The ripple record from 0.3 ms in place of 0.4 ms (7 % shorter). Samples 1 and 3 moved by 0.4 dB or less,
+  but in the next clean-clone run of ``.ci/run`` sample 6 read 47.2 dB (the row asks for 55 dB), because
+  its start-up transient was still 490 uV at 0.26 ms and 209 uV at 0.4 ms. The record starts at 0.4 ms
+  again. Runs of five samples to 1.91 ms, read from 0.4 to 0.9 ms (table below), show what the record from
+  0.4 ms leaves.
+- The settle bench with its late holds 54 periods after each step in place of 72, which ends the run at
+  0.763 ms in place of 0.998 ms and saved a third of its CPU time. Run on the sign-off's decks at tt, ss_cold
+  and at ff_cold with 125 C and 1.62 V, the worst residual moved by 0.0002, 0.0009 and 0 percentage points,
+  under a tenth of each margin. In the next clean-clone run of ``.ci/run`` the worst residual at ff_cold
+  fell from 0.0292 % to 0.0251 %, more than a tenth of its margin (0.0021 %), because the worst step of
+  the old plan (Cc in a late hold of the second level) no longer falls there. The plan was put back.
+- The settle bench with a maximum step of 100 or 200 ns in place of 20 ns: no change in cost (460 to
+  490 cpu_s), since reltol 1e-4 sets its steps.
+- The ripple bench at looser settings. Against 65.4 to 65.7 dB at the settings used, reltol 2e-4 read
+  55.2 dB on sample 1 and 72.1 dB on sample 3, reltol 5e-4 read 51.2 and 59.4 dB, trtol 30 read 54.5 dB
+  and chgtol 1e-12 read 67.7 dB on sample 3. Only reltol 5e-4 was cheaper (25 %).
+
+Mismatch samples read from later starts (ripple bench at tt, runs to 1.91 ms on the sign-off's decks, a
+1 ms record from each start):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - from 0.4 ms
+     - from 0.5 ms
+     - from 0.6 ms
+     - from 0.9 ms
+   * - 1
+     - 65.76
+     - 65.63
+     - 65.64
+     - 65.63
+   * - 3
+     - 65.63
+     - 65.36
+     - 65.30
+     - 65.22
+   * - 5
+     - 75.52
+     - 74.25
+     - 74.12
+     - 73.97
+   * - 6
+     - 70.24
+     - 70.56
+     - 69.83
+     - 69.67
+   * - 10
+     - 66.90
+     - 67.43
+     - 67.47
+     - 67.45
+
+From 0.4 ms the samples read within 1.6 dB of their settled values, and the worst one (sample 3) 0.4 dB
+high, against a tenth of its margin of 1.06 dB. Offsets agree within 0.002 mV. A reference run of sample 3
+at reltol 1e-5 and trtol 7 read 69.5 dB from 0.3 ms, where the settings used read 65.7 dB, so the
+settings used may read this sample low. That reading comes from one run at the shorter start and was not
+followed further.

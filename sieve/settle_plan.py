@@ -9,12 +9,11 @@ EDGE = 5e-9
 HOLD = 20e-6
 # The input rests at 0 while the channel starts up, then steps through LEVELS (V differential).
 LEAD_PERIODS = 32
-STEP_PERIODS = 58
+STEP_PERIODS = 88
 LEVELS = (0.5, -0.25)
 # Early holds catch the integrators while they still take large steps. Late ones come when the prefilter's
-# own step response (19 us at its slowest corner) has died away, so that Cin sees only its own kick: 54
-# periods are 211 us, eleven of its time constants and past the 200 us after which the post judges Cin.
-EVENT_PERIODS = ((12, "high"), (13, "low"), (54, "high"), (55, "low"))
+# own step response (19 us at its slowest corner) has died away, so that Cin sees only its own kick.
+EVENT_PERIODS = ((12, "high"), (13, "low"), (72, "high"), (73, "low"))
 
 
 def plan():

@@ -1,0 +1,83 @@
+"""The model bench: block runs at this corner, then the error model's THD, SNR and gain at 2 kHz."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import biquad, measure, model, model_blocks, noise_model
+
+# Each phase is high for at least 1.85 us at every corner (clocks bench), and the early phase opens the
+# summing node up to 11 ns sooner; we give the OTAs 1.83 us.
+PHASE_TIME_S = 1.83e-6
+PREFILTER_HZ = np.concatenate([[1.0], np.geomspace(10.0, 100e3, 81)])
+NOISE_GRID_HZ = np.linspace(0.0, biquad.CLOCK_HZ / 2, 2049)
+NETWORKS = {"transfer1": "integrator1_transfer", "transfer2": "integrator2_transfer", "hold2": "integrator2_hold"}
+
+
+def parameters(folder, temp_c):
+    """The model's parameters from this corner's block runs, and the scalar figures to print beside them."""
+    capacitors, _, sigma = model_blocks.capacitors(folder)
+    shown = {f"{name}_pf": 1e12 * getattr(capacitors, name) for name in model.CAPACITORS}
+    shown |= {f"{name}_sigma_pct": 100 * sigma[name] for name in model.CAPACITORS}
+
+    # OTA curves
+    curves = {}
+    for ota, network in (("ota1", "integrator1_transfer"), ("ota2", "integrator2_transfer")):
+        output_v, input_v = model_blocks.ota_static(folder, network)
+        # the blocks give v(sump, sumn); the model's summing node faces outp through CI, which is sumn
+        curves[f"{ota}_output_v"], curves[f"{ota}_input_v"] = output_v, -input_v
+        for label, level in (("0v", 0.0), ("1v2", 1.2)):
+            shown[f"{ota}_gain_{label}_db"] = 20 * np.log10(model_blocks.gain_at(output_v, input_v, level))
+        shown[f"{ota}_reach_v"] = min(-output_v[0], output_v[-1])
+
+    # settling of each phase network
+    settling = {}
+    for phase, network in NETWORKS.items():
+        step = model_blocks.ota_step(folder, network)
+        settling[f"{phase}_slew_v_per_s"] = step["midway_slew_rate"]
+        settling[f"{phase}_tau_s"] = step["time_constant"]
+        settling[f"{phase}_time_s"] = PHASE_TIME_S
+        shown[f"{phase}_slew_v_per_us"] = 1e-6 * step["midway_slew_rate"]
+        shown[f"{phase}_tau_ns"] = 1e9 * step["time_constant"]
+
+    # prefilter
+    response = model_blocks.prefilter_response(folder, PREFILTER_HZ)
+    noise_hz, noise_density = model_blocks.prefilter_noise(folder)
+    folded = noise_model.folded(noise_hz, noise_density, NOISE_GRID_HZ)
+    for frequency in (1e3, 4e3):
+        shown[f"prefilter_{frequency / 1e3:.0f}k_db"] = 20 * np.log10(abs(np.interp(frequency, PREFILTER_HZ, response)))
+
+    found = model.Parameters(
+        **{f"{name}_f": getattr(capacitors, name) for name in model.CAPACITORS},
+        **{f"{name}_sigma": sigma[name] for name in model.CAPACITORS},
+        **curves, **settling,
+        prefilter_hz=np.concatenate([[0.0], PREFILTER_HZ]), prefilter_gain=np.concatenate([[response[0]], response]),
+        prefilter_noise_hz=NOISE_GRID_HZ, prefilter_noise_v2_per_hz=folded, temp_c=temp_c)
+    model.check(found)
+    return found, shown
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        params, shown = parameters(folder, temp_c)
+        distortion = model.thd_case(params)
+        noisy = model.snr_case(params)
+        gain_2k = model.gain_case(params)
+    except (KeyError, ValueError, OSError, model_blocks.BlockError, model.ModelError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in shown.items():
+        print(f"{name} = {value:.6g}")
+    print(f"record_floor_db = {distortion['floor_db']:.4g}")
+    print(f"thd_db = {distortion['thd_db']:.4g}")
+    print(f"snr_db = {noisy['snr_db']:.4g}")
+    print(f"gain_2k_db = {gain_2k:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
