@@ -193,11 +193,38 @@ that run, each ngspice's own cpu_s (schematic unless marked extracted):
    * - response, schematic, tt, ss_cold, ss_hot
      - 250 to 282
 
-The extracted netlist gives every finger of the OTA and of the switches its own transistor (274 in place
-of 98), which makes a channel run about 1.7 times as costly, and ff_cold at -40 C and 1.98 V is the
-slowest corner throughout. The ripple fix above added about 40 % to fifteen runs. Ways still open are a
-netlist of our own with the parallel fingers merged (``extracted`` in the sign-off configuration), and
-ordering the long ff_cold runs first.
+The extracted netlist gave every finger of the OTA and of the switches its own transistor (274 in place
+of 98), which made a channel run about 1.7 times as costly, and ff_cold at -40 C and 1.98 V is the
+slowest corner throughout. The ripple fix above added about 40 % to fifteen runs.
+
+After the second round below, clean-clone runs of ``.ci/run`` (empty HOME, 8 cores) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - CPU time
+     - What it carried
+   * - 2026-12-24, commit 51646dc
+     - 2029 s
+     - 232.7 min
+     - fingers joined, ripple record from 0.3 ms, shorter settle plan, ten runs on eight cores
+   * - 2026-12-24, commit a42e8b6
+     - 2147 s
+     - 211.3 min
+     - ripple record back to 0.4 ms, eight runs at a time
+   * - 2026-12-25, commit 8fbec9d
+     - 2341 s
+     - 240.0 min
+     - settle plan put back, the model bench added (about 25 s a corner)
+
+The ngspice runs of the last one add up to 232 CPU-min by their own cpu_s. Both aims are still missed, and
+the row stays in signoff/pending. Three rounds of cuts are recorded here (trtol and record lengths with
+shared bootstraps, the joined fingers with the run scheduling, and the shorter ripple and settle records,
+both put back). What is left is set by the Newton failures at the phase edges described below, which no
+simulator option removed, and by the number of long runs that the rows ask for (23 schematic channel runs
+and five with integrator1 extracted).
 
 What drives the Newton iterations
 ---------------------------------

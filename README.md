@@ -48,12 +48,13 @@ stage samples it in phase 2 from the `sample` port.
 
 ## Results
 
-The table is the sign-off's own, from one clean-clone run of `.ci/run` on 2026-12-24: the channel rows on
-the schematic (`signoff/channel.toml`) and the last three with integrator1 extracted from its layout
+The table is the sign-off's own, from one clean-clone run of `.ci/run` on 2026-12-25 (commit 8fbec9d): the
+channel rows on the schematic (`signoff/channel.toml`), THD from the error model with its parameters from
+block runs at each corner, and the last three rows with integrator1 extracted from its layout
 (`signoff/integrator1.toml`, which also passed DRC, LVS and its layout fault). "Worst" is over the four
 corners, or over the ten mismatch samples where the row says so. integrator1 measures 227,383 um2 with
-13,862 fF of extracted wiring; `doc/layout.rst` compares the corner, schematic against extracted, at
-every corner. THD and model agreement wait for the error model (signoff/pending).
+13,862 fF of extracted wiring, and the layout notes compare the corner, schematic against extracted, at
+every corner. Model agreement waits for its bench (signoff/pending).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -68,7 +69,7 @@ every corner. THD and model agreement wait for the error model (signoff/pending)
 | stretch goal of the specification, on the mismatch seeds | at least 70 dB | 65.608 | tt sample 3 | missed on the schematic (stretch) |
 | estimate: .noise of the prefilter and OTAs plus computed sampled kT/C of every switched capacitor | at most 50 uVrms | 39.9 | ff_cold temp=125 | met on the schematic |
 | stretch goal of the specification, same estimate | at most 30 uVrms | 39.9 | ff_cold temp=125 | missed on the schematic (stretch) |
-| error model, 1 kHz at 1 Vpp differential, parameters from this corner's block runs | at most -66 dB | - | - | not measured |
+| error model, 1 kHz at 1 Vpp differential, parameters from this corner's block runs | at most -66 dB | -95.48 | ss_hot | met on the schematic |
 | magnitude of model minus transistor channel gain at 2 kHz | at most 0.1 dB | - | - | not measured |
 | transistor channel with clock running, from the supply current averaged over whole clock periods | at most 0.9 mW | 0.45767 | tt | met on the schematic |
 | worst residual at the end of a phase as a share of its step; 0.05 percent sits below the THD limit | at most 0.05 % | 0.02919 | ff_cold | met on the schematic |
@@ -87,9 +88,9 @@ every corner. THD and model agreement wait for the error model (signoff/pending)
 | least drain-source margin over vdsat of the folded-cascode OTA's saturated devices | at least 50 mV | 124.95 | ss_cold vdd=1.6 | met on the schematic |
 | switch_settling at ff, 125 C and 1.62 V, found by the crossing runs | at most 0.05 % | 0.033156 | ff_cold temp=125 vdd=1.62 | met on the schematic |
 | largest on-resistance of switch_boot with its low-impedance side anywhere from 0.2 to 1.2 V | at most 500 ohm | 387.25 | ss_hot | met on the schematic |
-| -3 dB corner of the transistor channel with integrator1 extracted from its layout, 4 kHz within 3 percent | at least 3880, at most 4120 Hz | 3986.3 | ss_hot | met |
-| 20 mV ripple at 1 kHz on vdd over the differential output, with integrator1 extracted | at least 55 dB | 84.975 | tt | met |
-| mean differential output with the inputs at rest, with integrator1 extracted | at least -1, at most 1 mV | 0.07199 | tt | met |
+| -3 dB corner of the transistor channel with integrator1 extracted from its layout, 4 kHz within 3 percent | at least 3880, at most 4120 Hz | 3986.7 | ss_hot | met |
+| 20 mV ripple at 1 kHz on vdd over the differential output, with integrator1 extracted | at least 55 dB | 85.173 | tt | met |
+| mean differential output with the inputs at rest, with integrator1 extracted | at least -1, at most 1 mV | 0.071982 | tt | met |
 
 ## Set-up and test
 
@@ -110,12 +111,12 @@ The test command, which CI runs through `.ci/run`, is
 make check
 ```
 
-It runs the pytest checks of the measurement and noise code, draws integrator1 (`make layout`), runs
+It runs the pytest checks of the measurement, noise and model code, draws and extracts integrator1 (`make layout`), runs
 `signoff run signoff/channel.toml` (the schematic channel) and `signoff run signoff/integrator1.toml` (DRC,
 LVS and extraction of integrator1, and the channel with the extracted integrator1) side by side, then prints
-`signoff/pending`. On 8 cores, one clean-clone run of `.ci/run` on 2026-12-24 took 2630 s (44 min) and
-244.8 CPU-min, over the aim of 30 min and 200 CPU-min (`doc/simulation_time.rst`). By its CPU time the same work
-would take about two hours on two cores.
+`signoff/pending`. On 8 cores, one clean-clone run of `.ci/run` on 2026-12-25 (commit 8fbec9d) took 2341 s
+(39 min) and 240.0 CPU-min, over the aim of 30 min and 200 CPU-min (Simulation time and accuracy of the channel
+benches, section CI time). By its CPU time the same work would take about two hours on two cores.
 
 `make sim` runs the response bench at tt and prints the gains. `make BENCH CORNER=ss_cold` runs one bench
 at one corner, and `make optable` writes the operating-point tables in `doc/operating_points.rst`.
@@ -128,8 +129,8 @@ block's shortest bench at the crossing corners and writes `doc/crossings.rst`.
 |---|---|
 | cells | one hand-written ngspice subcircuit a block |
 | benches | ngspice testbenches, one for each figure of the sign-off |
-| sieve | measurement code of the benches, the noise estimate and the biquad's difference equations |
-| layout | klayout.db scripts that draw integrator1 |
+| sieve | measurement code of the benches, the noise estimate, the biquad's difference equations and the error model with its block runs |
+| layout | klayout.db scripts that draw integrator1, and the script that joins the fingers of its extracted netlist |
 | signoff | the sign-off configurations, their locked limits and the list of open items |
 | crossings | the configuration and script of the crossing runs |
 | tests | pytest checks, and the planted faults in tests/faults |
