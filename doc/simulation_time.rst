@@ -313,12 +313,15 @@ time (the response bench at tt 392 against 262 cpu_s, at ff_cold 1341 against 97
 Tried and not used
 ------------------
 
+The runs below are ngspice on the sign-off's schematic decks with its start-up file, 2026-12-24, unless
+a clean-clone run of ``.ci/run`` is named.
+
 - The response bench on a 0.5 ms record with its tones at 2, 4, 6, 8 and 10 kHz (28 % shorter). Only even
   kilohertz fit such a record, and a quadratic through the gains at 2, 4 and 6 kHz reads the corner of the
   ideal response up to 7 Hz toward 4 kHz when the corner moves by 4 %, and 30 to 45 Hz off when the pole
   Q moves by 10 %, against 1 Hz for the present fit through 3, 4 and 5 kHz.
 - The response record from 0.3 ms (7 % shorter): gains 0.002 to 0.003 dB and the corner 2 to 3 Hz further
-  from their settled values than from 0.4 ms, read on runs at tt, ss_hot and ff_cold.
+  from their settled values than from 0.4 ms, read on schematic runs at tt, ss_hot and ff_cold.
 - The ripple record from 0.3 ms in place of 0.4 ms (7 % shorter). Samples 1 and 3 moved by 0.4 dB or less,
   but in the next clean-clone run of ``.ci/run`` sample 6 read 47.2 dB (the row asks for 55 dB), because
   its start-up transient was still 490 uV at 0.26 ms and 209 uV at 0.4 ms. The record starts at 0.4 ms
@@ -336,7 +339,7 @@ Tried and not used
   55.2 dB on sample 1 and 72.1 dB on sample 3, reltol 5e-4 read 51.2 and 59.4 dB, trtol 30 read 54.5 dB
   and chgtol 1e-12 read 67.7 dB on sample 3. Only reltol 5e-4 was cheaper (25 %).
 
-Mismatch samples read from later starts (ripple bench at tt, runs to 1.91 ms on the sign-off's decks, a
+Mismatch samples read from later starts (ripple bench at tt, schematic, runs to 1.91 ms on the sign-off's decks on 2026-12-24, a
 1 ms record from each start):
 
 .. list-table::
