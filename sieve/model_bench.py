@@ -22,11 +22,12 @@ def parameters(folder, temp_c):
     shown = {f"{name}_pf": 1e12 * getattr(capacitors, name) for name in model.CAPACITORS}
     shown |= {f"{name}_sigma_pct": 100 * sigma[name] for name in model.CAPACITORS}
 
-    # OTA curves
+    # OTA curve
+    # Both integrators use the same ota_folded, and its networks are open at DC, so one sweep serves both.
+    # The blocks give v(sump, sumn); the model's summing node faces outp through CI, which is sumn.
+    output_v, input_v = model_blocks.ota_static(folder, "integrator1_transfer")
     curves = {}
-    for ota, network in (("ota1", "integrator1_transfer"), ("ota2", "integrator2_transfer")):
-        output_v, input_v = model_blocks.ota_static(folder, network)
-        # the blocks give v(sump, sumn); the model's summing node faces outp through CI, which is sumn
+    for ota in ("ota1", "ota2"):
         curves[f"{ota}_output_v"], curves[f"{ota}_input_v"] = output_v, -input_v
         for label, level in (("0v", 0.0), ("1v2", 1.2)):
             shown[f"{ota}_gain_{label}_db"] = 20 * np.log10(model_blocks.gain_at(output_v, input_v, level))
