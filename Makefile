@@ -14,9 +14,9 @@ I1_CORES := $(shell n=$(CORES); echo $$(( n / 4 > 0 ? n / 4 : 1 )))
 CH_CORES := $(shell n=$(CORES); echo $$(( n - (n / 4 > 0 ? n / 4 : 1) > 0 ? n - (n / 4 > 0 ? n / 4 : 1) : 1 )))
 
 BENCHES := response prefilter ripple settle noise clocks boot startup \
-           loop_prefilter loop_integrator1 loop_integrator2 headroom_miller headroom_folded
+           loop_prefilter loop_integrator1 loop_integrator2 headroom_miller headroom_folded model agreement
 
-.PHONY: all sim check test signoff signoff-channel signoff-integrator1 layout layout-png pending optable lock crossings $(BENCHES)
+.PHONY: all sim distortion datasheet check test signoff signoff-channel signoff-integrator1 layout layout-png pending optable lock crossings $(BENCHES)
 
 all: check
 
@@ -26,6 +26,17 @@ $(BENCHES):
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) response --corner tt
+
+# outside CI: the transistor channel's THD at tt (1 kHz, 1 Vpp differential) beside the error model's
+distortion:
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) distortion model --corner tt | tee build/distortion_tt.txt
+
+# the datasheet's table and plots from a whole sign-off: make datasheet SIGNOFF_RUN=build/signoff RUN="..."
+SIGNOFF_RUN ?= build/signoff
+RUN ?= the sign-off in $(SIGNOFF_RUN)
+datasheet:
+	$(PYTHON) -m sieve.datasheet $(SIGNOFF_RUN) --run "$(RUN)"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -15,22 +15,60 @@ What the model carries
   from the new output, so each step is an implicit equation, solved by Newton's method.
 - Slewing and finite bandwidth in each phase network: a step larger than slew rate times time constant
   slews first, then settles exponentially, and what is left when the phase ends is charge not transferred.
-  The derivation of where that charge goes is a comment in ``sieve/model.py``.
+- The kick at the start of each phase. The switches close long before the OTA can answer, so the step
+  starts where charge sharing leaves the output. Cs steps the summing node, and the loads that the phase
+  switches on arrive at 0 V, because each was reset the phase before. Those are Cc and the CMFB refresh
+  capacitors on integrator1's output, Cfb on integrator2's as it transfers, and Cd, the next stage and the
+  refresh capacitors as it holds. The OTA's own 20 pF a side, the sense capacitors and the wire keep their
+  charge. In a transfer the output first jumps against its step, and in the hold it drops to some 0.83 of
+  x2 before the OTA pulls it back. The loads are read from the netlists with the corner's MIM law.
 - Capacitor mismatch: each capacitor of each side gets a seeded relative error with the kit's MIM sigma for
   its total area. The differential channel sees the mean of the two sides.
 - Sampled kT/C noise of Cin, Cfb, Cc and Cd (4 kT/C differential per capacitor per period, seeded), and the
   prefilter: each tone passes its measured complex response, and its output noise, folded by the clock, is
   added as a Gaussian sequence of that density.
+- The OTAs' own noise at the summing node of each phase network that ends in a sample (s1, s2 and h2 of the
+  difference equations). Its densities come from .noise of the noise bench's own OTA decks at the corner,
+  folded by the clock and added as seeded Gaussian sequences, like the prefilter's. Every folded density
+  lies on a grid spaced evenly on a log scale, because an even grid overstates the 1/f noise at the low end
+  of the band.
 
-It leaves out the kick of the capacitors switched onto an output at the start of a phase, so it
-underestimates slewing, and the OTAs' own noise, so its SNR reads higher than the noise estimate of the
-sign-off (which does carry them). Both are listed as open.
+The derivations of where the charge not transferred goes and where each step starts are a comment in
+``sieve/model.py``. For integrator1 with nothing switched on, the start gives a jump of 1.36 times the step,
+and the model bench's own 1 V step record at tt falls by 1.33 times. On the parameters of the runs below,
+the kick makes the transfers' steps four to five times larger and gives the hold steps of up to 85 mV, so
+every phase now slews. What is left at the end of a phase stays below 30 nV in the model, and THD and the
+gain at 2 kHz don't move.
+
+The model bench prints the in-band noise of the model with every source on (``noise_uvrms``, over 1024
+cycles of the THD tone, which leaves about 1 % of scatter) beside the noise bench's estimate computed from
+the same block runs (``noise_estimate_uvrms``). They agree to about 1 % in these runs of the model bench on
+the schematic blocks (``signoff sim signoff/channel.toml model`` at each corner, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - noise_uvrms, model
+     - noise_estimate_uvrms
+     - snr_db
+   * - tt, 27 C, 1.8 V
+     - 32.9
+     - 33.2
+     - 81.03
+   * - ss_hot, 125 C, 1.62 V
+     - 36.8
+     - 37.2
+     - 80.05
+
+The model still takes integrator1's hold phase as settled, and leaves out the parasitic capacitance of the
+summing nodes.
 
 Parameters from block runs
 --------------------------
 
 The model bench runs these decks at the corner's process, supply and temperature, through the sign-off's
-header and netlist, in about 25 s:
+header and netlist, in 20 to 30 s:
 
 .. list-table::
    :header-rows: 1
@@ -50,6 +88,10 @@ header and netlist, in about 25 s:
      - .ac and .noise of the prefilter with its 1 kohm source and integrator1's input as load
    * - Capacitors and their mismatch
      - read from the netlists with the MIM law of the corner, sigma from the kit's mismatch coefficient
+   * - Loads on each output, and the part switched on as a phase starts
+     - read from the netlists of the integrators, the channel, ota_folded and the next stage
+   * - OTA noise at each summing node
+     - .noise of ota_folded in each phase network, the noise bench's own decks
 
 Figures
 -------
@@ -99,7 +141,47 @@ transistor column is the response bench of the same run.
      - -0.2866
 
 The OTAs' gain falls fastest with swing at ss_hot, where THD is worst, 29 dB inside the limit of -66 dB.
-At 1 Vpp the integrators swing about 0.5 V, and the steps of one period stay under the slew rate times the
-time constant, so in this model the distortion comes from the gain curve alone. The model and the
-transistors differ by 0.009 dB or less at 2 kHz, which the agreement bench, still to be built, will judge
-on its own transistor runs. The THD from the transistors at tt has not been run yet.
+At 1 Vpp the integrators swing about 0.5 V. Every phase slews, once the kick is counted, but what is left
+at the end of a phase stays far below a microvolt, so in this model the distortion comes from the gain curve
+alone.
+
+How far the curve may fall before THD reaches the limit was tried on the ss_cold parameters (model only).
+With the same curve squeezed onto a narrower output range, THD stays at -105 dB on 80 % of the range,
+-89 dB on 60 % and reaches -66 dB on 50 %, where the gain is down to 40 dB at 0.6 V of differential output.
+The slew rates could fall to a twentieth before THD moved at all.
+
+A slip that the model catches
+-----------------------------
+
+The planted circuit fault of the model is ``tests/faults/ncas_bias_triode_length.patch``. It writes the
+triode device of ota_folded's NMOS cascode bias ten times long, as a dropped decimal point would. bias_nc
+and the fold nodes rise, and the NMOS cascodes sit at the edge of saturation at the output common mode.
+The OTA's DC sweep at ss_cold then gives 71 dB of gain at zero output, 53 dB at 0.2 V and 48 dB at 0.4 V,
+where the design holds 82 dB out to 0.6 V. THD is the row that must fail.
+
+.. list-table:: Model bench on the schematic with the slip, ``signoff sim signoff/channel.toml model`` at each corner
+   :header-rows: 1
+
+   * - Corner
+     - thd_db with the slip
+     - thd_db of the design
+   * - tt
+     - -56.8
+     - -114.3
+   * - ss_cold
+     - -56.0
+     - -112.5
+   * - ss_hot
+     - -53.0
+     - -95.5
+   * - ff_cold
+     - -86.4
+     - -123.2
+
+The architecture's own example of such a slip, the PMOS cascode gates on bias_p in place of bias_pc, was
+run first and moves too little for any row. It read -105.7 dB at ss_cold and -94.6 dB at ss_hot (design
+-112.5 and -95.5 dB), because the cascodes stay saturated and the loads keep about 0.2 V over a 1 Vpp
+signal, as a reading of the netlist predicts. Three other slips of ota_folded were run at ss_cold and missed
+the limit as well: the load and cascode gate lines swapped (-88.6 dB), the NMOS cascodes a tenth as wide
+(-95.5 dB), and the PMOS cascode bias's triode device ten times wide (-106 dB) or long (-110 dB).
+

@@ -165,6 +165,78 @@ stretch of 70 dB on the samples, met before, is now missed. The "now" column als
 xcharge of the bootstraps (crossing runs), which moved the nominal figures by little (response below). We also tried chgtol 1e-13 on the response bench at
 its default reltol. It halved the time points but moved the corner by 10 Hz, so it is not used there.
 
+Agreement record
+----------------
+
+The agreement bench runs its own transistor channel at each corner, with tones at 2 and 4 kHz, and the
+shortest record that holds whole cycles of both is 128 clock periods (0.5 ms). To find where such a record is
+settled, the agreement deck was run at each corner to 1.41 ms (ngspice directly on the deck with the
+sign-off's header and leaf cells of the clean-clone run of 95e635b, schematic), and both gains were read from
+records that start every 50 us. The table gives each reading less that of the record from 0.9 ms, in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record from
+     - tt, 2 kHz
+     - tt, 4 kHz
+     - ss_cold, 2 kHz
+     - ss_cold, 4 kHz
+     - ss_hot, 2 kHz
+     - ss_hot, 4 kHz
+     - ff_cold, 2 kHz
+     - ff_cold, 4 kHz
+   * - 0.30 ms
+     - -0.0018
+     - -0.0014
+     - -0.0069
+     - +0.0141
+     - -0.0048
+     - +0.0081
+     - -0.0039
+     - +0.0078
+   * - 0.40 ms
+     - -0.0035
+     - -0.0011
+     - -0.0022
+     - +0.0060
+     - -0.0022
+     - +0.0026
+     - -0.0012
+     - +0.0022
+   * - 0.45 ms
+     - -0.0024
+     - -0.0017
+     - +0.0006
+     - +0.0023
+     - -0.0004
+     - +0.0002
+     - +0.0002
+     - +0.0007
+   * - 0.50 ms
+     - -0.0005
+     - -0.0007
+     - -0.0001
+     - +0.0017
+     - -0.0003
+     - +0.0000
+     - -0.0000
+     - +0.0004
+   * - 0.60 ms
+     - -0.0000
+     - +0.0003
+     - -0.0004
+     - +0.0012
+     - -0.0004
+     - -0.0003
+     - -0.0003
+     - -0.0001
+
+From 0.5 ms every reading is within 0.002 dB of the late one, a twenty-fifth of the 0.05 dB allowed at
+4 kHz, and from 0.45 ms two are not, so the bench reads 128 periods from 0.5 ms and its run stops at
+1.01 ms. Past 0.5 ms the readings wander by about 0.001 dB, which is the simulator's own scatter at
+trtol 15. The runs took 240 s of CPU at tt and 728 s at ff_cold for 1.26 ms.
+
 CI time
 -------
 

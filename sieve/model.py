@@ -16,6 +16,7 @@ SETTLE_PERIODS = 1024  # 4 ms, some 70 time constants of the biquad's poles, bef
 THD_TONE = (1e3, 0.5, 0.0)  # 1 kHz at 1 Vpp differential at the source EMF
 THD_CYCLES = 16
 SNR_CYCLES = 64
+NOISE_CYCLES = 1024  # some 4000 bins in the band, so the rms of the noise scatters by about 1 %
 HARMONICS = range(2, 11)
 BAND_HZ = noise_model.BAND_HZ
 NEWTON_STEPS = 12
@@ -62,12 +63,22 @@ class Parameters:
     hold2_slew_v_per_s: float = None  # slew rate of integrator2's output as it holds in phase 2, V/s
     hold2_tau_s: float = None  # small-signal closed-loop time constant of that network, s
     hold2_time_s: float = None  # time that phase 2 leaves integrator2's held output to settle, s
+    transfer1_load_f: float = None  # load on integrator1's output in phase 2 but CI1, the OTA's own included, F
+    transfer1_switched_f: float = None  # the part of that load switched on at 0 V as the phase starts, F
+    transfer2_load_f: float = None  # the same for integrator2's output in phase 1, F
+    transfer2_switched_f: float = None  # its part switched on as phase 1 starts, F
+    hold2_load_f: float = None  # the same for integrator2's output in phase 2, F
+    hold2_switched_f: float = None  # its part switched on as phase 2 starts, F
     prefilter_hz: np.ndarray = None  # frequencies of the prefilter's measured response, increasing, Hz
     prefilter_gain: np.ndarray = None  # complex transfer from the source EMF to the sampled node there, V/V
     prefilter_noise_hz: np.ndarray = None  # frequencies of its output noise, increasing, 0 to half the clock, Hz
     prefilter_noise_v2_per_hz: np.ndarray = None  # that noise folded to baseband, one-sided density, V^2/Hz
+    ota_noise_hz: np.ndarray = None  # frequencies of the OTAs' noise at their summing nodes, 0 to half the clock, Hz
+    transfer1_noise_v2_per_hz: np.ndarray = None  # integrator1's OTA in phase 2 (s1), folded, one-sided, V^2/Hz
+    transfer2_noise_v2_per_hz: np.ndarray = None  # integrator2's OTA in phase 1 (s2), the same
+    hold2_noise_v2_per_hz: np.ndarray = None  # integrator2's OTA in phase 2 (h2), the same
     temp_c: float = None  # temperature of the kT/C noise, C
-    noise: bool = False  # whether kT/C and prefilter noise are added
+    noise: bool = False  # whether kT/C, prefilter and OTA noise are added
     noise_seed: int = 1  # seed of the Generator that draws the noise
     mismatch_seed: int = 0  # seed of the Generator that draws the capacitor errors
     clock_hz: float = biquad.CLOCK_HZ  # clock frequency, Hz
@@ -87,8 +98,9 @@ class Record:
 
 # parameters
 
+OTA_NOISE = tuple(f"{phase}_noise_v2_per_hz" for phase in PHASES)
 ARRAYS = ("ota1_output_v", "ota1_input_v", "ota2_output_v", "ota2_input_v", "prefilter_hz", "prefilter_gain",
-          "prefilter_noise_hz", "prefilter_noise_v2_per_hz")
+          "prefilter_noise_hz", "prefilter_noise_v2_per_hz", "ota_noise_hz", *OTA_NOISE)
 
 
 def is_number(value):
@@ -146,15 +158,20 @@ def check(params):
         value = scalar.get(f"{phase}_time_s")
         if value is not None and clock is not None and clock > 0 and value > 0.5 / clock:
             problems.append(f"{phase}_time_s = {value!r} is longer than half a clock period")
+        load, switched = scalar.get(f"{phase}_load_f"), scalar.get(f"{phase}_switched_f")
+        if load is not None and not 0 < load < 1e-9:
+            problems.append(f"{phase}_load_f = {load!r} is not a capacitance in farads (3 pF is 3e-12)")
+        if switched is not None and (switched < 0 or load is not None and switched > load):
+            problems.append(f"{phase}_switched_f = {switched!r} is not a part of {phase}_load_f")
     temp = scalar.get("temp_c")
     if temp is not None and temp <= -273.15:
         problems.append(f"temp_c = {temp!r} lies below absolute zero")
-    for grid in ("ota1_output_v", "ota2_output_v", "prefilter_hz", "prefilter_noise_hz"):
+    for grid in ("ota1_output_v", "ota2_output_v", "prefilter_hz", "prefilter_noise_hz", "ota_noise_hz"):
         values = arrays.get(grid)
         if values is not None and (np.any(np.diff(values) <= 0) or (grid.endswith("_hz") and values[0] < 0)):
             problems.append(f"{grid} does not increase" + (" from 0 or above" if grid.endswith("_hz") else ""))
     pairs = (("ota1_output_v", "ota1_input_v"), ("ota2_output_v", "ota2_input_v"), ("prefilter_hz", "prefilter_gain"),
-             ("prefilter_noise_hz", "prefilter_noise_v2_per_hz"))
+             ("prefilter_noise_hz", "prefilter_noise_v2_per_hz"), *(("ota_noise_hz", name) for name in OTA_NOISE))
     for grid, data in pairs:
         if grid in arrays and data in arrays and arrays[grid].size != arrays[data].size:
             problems.append(f"{grid} has {arrays[grid].size} values, {data} {arrays[data].size}")
@@ -163,12 +180,14 @@ def check(params):
         if summing is not None and np.any(np.diff(summing) > 0):
             problems.append(f"{ota}_input_v rises with the output somewhere: it is the summing node in the sense of "
                             f"s1 and s2, which falls as the output rises (a swapped sign, or no gain there)")
-    top = arrays.get("prefilter_noise_hz")
-    if top is not None and clock is not None and top[-1] > clock / 2:
-        problems.append(f"prefilter_noise_hz reaches {top[-1]:g} Hz, beyond half the clock: it is a folded density")
-    density = arrays.get("prefilter_noise_v2_per_hz")
-    if density is not None and np.any(density < 0):
-        problems.append("prefilter_noise_v2_per_hz holds a negative density")
+    for grid in ("prefilter_noise_hz", "ota_noise_hz"):
+        top = arrays.get(grid)
+        if top is not None and clock is not None and top[-1] > clock / 2:
+            problems.append(f"{grid} reaches {top[-1]:g} Hz, beyond half the clock: it is a folded density")
+    for name in ("prefilter_noise_v2_per_hz", *OTA_NOISE):
+        density = arrays.get(name)
+        if density is not None and np.any(density < 0):
+            problems.append(f"{name} holds a negative density")
     if problems:
         raise ParameterError("; ".join(problems))
 
@@ -207,7 +226,11 @@ def gain_curve(output_v, gain):
 
 def ideal(**changes):
     """Parameters of the ideal channel: design capacitors, 1e9 gain, settled at once, no mismatch, no noise, a flat
-    prefilter of unity. Keyword arguments replace fields."""
+    prefilter of unity. Keyword arguments replace fields.
+
+    Each output carries the OTA's own 20 pF and the design capacitor that its phase switches on (Cc, Cfb, and Cd
+    with a 2 pF next stage). The kick they make only shows once a phase settles slowly.
+    """
     design = biquad.design()
     output_v, input_v = gain_curve([-4.0, 4.0], 1e9)
     found = Parameters(
@@ -217,7 +240,10 @@ def ideal(**changes):
         **{f"{phase}_{quantity}": value for phase in PHASES
            for quantity, value in (("slew_v_per_s", 1e15), ("tau_s", 1e-15), ("time_s", 1.8e-6))},
         prefilter_hz=np.array([0.0, 10e6]), prefilter_gain=np.array([1.0 + 0j, 1.0 + 0j]),
-        prefilter_noise_hz=np.array([0.0, biquad.CLOCK_HZ / 2]), prefilter_noise_v2_per_hz=np.zeros(2), temp_c=27.0)
+        **{f"{phase}_{quantity}": value for phase, switched in zip(PHASES, (design.cc, design.cfb, design.cd + 2e-12))
+           for quantity, value in (("load_f", 20e-12 + switched), ("switched_f", switched))},
+        prefilter_noise_hz=np.array([0.0, biquad.CLOCK_HZ / 2]), prefilter_noise_v2_per_hz=np.zeros(2),
+        ota_noise_hz=np.array([0.0, biquad.CLOCK_HZ / 2]), **{name: np.zeros(2) for name in OTA_NOISE}, temp_c=27.0)
     return dataclasses.replace(found, **changes)
 
 
@@ -271,11 +297,31 @@ class Curve:
 # in the integrator's state. Integrator2's transfer is the same with Cs = Cc + Cd and k2 (Cfb samples the short
 # x2[n]). Integrator2's hold phase moves no charge at all: y - h2 = x2 - s2 throughout, so its error e only makes
 # the held y short, h2 = h2_static - e, and nothing of it carries into the next period.
-# Neglected: the parasitic capacitance of the summing nodes (it would share the charge not transferred); the
-# kick of the load capacitors switched onto an output at the start of a phase (the step is the output's move
-# from its value at the start to its static end); integrator1's settling in its own hold phase (taken as
-# complete, it drives nothing that samples); slew rates that differ for rising and falling steps, and slew rate
-# and time constant that change with swing.
+#
+# The step starts where the switching leaves the output. The switches close in a few ns, before the OTA can
+# move much charge, so the output node keeps its charge while Cs steps the summing node and the loads that the
+# phase switches on share theirs. Each of those was reset the phase before and arrives at 0 V differential:
+#
+#     phase 2, integrator1 transfers:   Cc and integrator1's CMFB refresh capacitors
+#     phase 1, integrator2 transfers:   Cfb
+#     phase 2, integrator2 holds:       Cd, the next stage and integrator2's CMFB refresh capacitors
+#
+# The rest of the load, CL_kept of CL, stays on with what it held: the OTA's own 10 pF across its outputs (20 pF a
+# side), the CMFB sense capacitors and the wire. Before the phase the output is x0 and CI holds m = x0 - s0. With
+# g = 1 + k in a transfer and 1 in the hold, the summing node's line x - g s = rest and the output node's charge
+#
+#     CI (x - s) + CL x = CI m + CL_kept x0
+#
+# give the start   x = (m + l_kept x0 - rest / g) / (1 - 1/g + l),   with l = CL / CI and l_kept = CL_kept / CI.
+#
+# In a transfer the output first jumps against its step: 1.36 times the step for integrator1 with no load
+# switched, where the 1 V record of model_blocks.ota_step at tt falls 1.33 V. In the hold, y drops to
+# CL_kept / CL of x2 before the OTA pulls it back.
+# Neglected: the parasitic capacitance of the summing nodes and the OTA's input capacitance (they would share the
+# charge not transferred, and soften the jump); the summing-node voltage that Cfb and Cd carry into the kick
+# (taken as 0 V); integrator1's settling in its own hold phase (taken as complete, it drives nothing that
+# samples); slew rates that differ for rising and falling steps, and slew rate and time constant that change
+# with swing.
 
 def static_end(curve, gain, rest):
     """(x, s) with x = rest + gain s and s = curve(x): the end of a phase once settled.
@@ -296,6 +342,16 @@ def static_end(curve, gain, rest):
         raise ModelError(f"{curve.name}'s output reaches {x:.4g} V, outside its measured curve "
                          f"({curve.x[0]:.4g} to {curve.x[-1]:.4g} V)")
     return x, curve.at(x)[0]
+
+
+def kicked_start(output, charge, rest, gain, load, switched):
+    """The output once a phase's switches have closed and before the OTA has moved any charge.
+
+    output and charge (x0 and m) are the output and x - s before the phase, rest and gain the summing node's line
+    x - gain s = rest in the phase, load and switched the load on the output and its part switched on at 0 V, both
+    over the feedback capacitor.
+    """
+    return (charge + (load - switched) * output - rest / gain) / (1 - 1 / gain + load)
 
 
 def settling_error(step, slew_v_per_s, tau_s, time_s):
@@ -363,6 +419,7 @@ def run(params, tones, samples, settle_periods=SETTLE_PERIODS):
     draw = draw_mismatch(params)
     capacitors = channel_capacitors(params, draw)
     entries = np.zeros((4, total))  # eu, ef, ec, ed
+    summing = np.zeros((3, total))  # s1, s2, h2
     if params.noise:
         generator = np.random.default_rng(params.noise_seed)
         deviations = [math.sqrt(4 * noise_model.kt_over_c(getattr(capacitors, name), params.temp_c))
@@ -371,38 +428,57 @@ def run(params, tones, samples, settle_periods=SETTLE_PERIODS):
         sampled = sampled + shaped_noise(np.asarray(params.prefilter_noise_hz, dtype=float),
                                          np.asarray(params.prefilter_noise_v2_per_hz, dtype=float), total,
                                          params.clock_hz, generator)
-    y_out, x1_out, x2_out = step_all(params, capacitors, sampled.tolist(), *(row.tolist() for row in entries))
+        # drawn after the others, so that a seed keeps its kT/C and prefilter sequences
+        summing = np.array([shaped_noise(np.asarray(params.ota_noise_hz, dtype=float),
+                                         np.asarray(getattr(params, name), dtype=float), total, params.clock_hz,
+                                         generator) for name in OTA_NOISE])
+    y_out, x1_out, x2_out = step_all(params, capacitors, sampled.tolist(), *(row.tolist() for row in entries),
+                                     *(row.tolist() for row in summing))
     kept = slice(settle_periods, None)
     return Record(output=np.array(y_out)[kept], source=source[kept], x1=np.array(x1_out)[kept],
                   x2=np.array(x2_out)[kept], draw=draw, capacitors=capacitors)
 
 
-def step_all(params, capacitors, u, eu, ef, ec, ed):
-    """The difference equations, one period a step, from rest. Returns the lists y, x1, x2."""
+def step_all(params, capacitors, u, eu, ef, ec, ed, n1, n2, nh):
+    """The difference equations, one period a step, from rest. n1, n2 and nh are the OTAs' noise at the summing
+    node as each phase ends (s1, s2, h2). Returns the lists y, x1, x2."""
     r = capacitors.ratios
     a, b, c, d, k1, k2 = r["a"], r["b"], r["c"], r["d"], r["k1"], r["k2"]
     ota1 = Curve("integrator1", params.ota1_output_v, params.ota1_input_v)
     ota2 = Curve("integrator2", params.ota2_output_v, params.ota2_input_v)
     phase = {name: (getattr(params, f"{name}_slew_v_per_s"), getattr(params, f"{name}_tau_s"),
                     getattr(params, f"{name}_time_s")) for name in PHASES}
+    feedback = {"transfer1": capacitors.ci1, "transfer2": capacitors.ci2, "hold2": capacitors.ci2}
+    load = {name: (getattr(params, f"{name}_load_f") / feedback[name], getattr(params, f"{name}_switched_f") /
+                   feedback[name]) for name in PHASES}
     # m1 = x1 - s1 and m2 = x2 - s2 = y - h2: what each integrating capacitor holds, over its value
     x1 = y = m1 = m2 = 0.0
     y_out, x1_out, x2_out = [], [], []
+
+    # The OTA's noise moves where the summing node settles, s = ota(x) + noise, so the line x - g s = rest ends
+    # where x - g ota(x) = rest + g noise. The kick depends on the charge alone and takes rest as it is.
     for n in range(len(u)):
         # phase 1, integrator2 transfers: x2[n+1] = x2[n] - s2[n] + c (x1 + ec) - d (y + ed) + (1 + k2) s2[n+1]
-        x_static, s_static = static_end(ota2, 1 + k2, m2 + c * (x1 + ec[n]) - d * (y + ed[n]))
-        e = settling_error(x_static - y, *phase["transfer2"])  # its output starts from the held y
-        x2, s2 = x_static - e, s_static - e / (1 + k2)
+        rest = m2 + c * (x1 + ec[n]) - d * (y + ed[n])
+        x_static, s_static = static_end(ota2, 1 + k2, rest + (1 + k2) * n2[n])
+        start = kicked_start(y, m2, rest, 1 + k2, *load["transfer2"])
+        e = settling_error(x_static - start, *phase["transfer2"])
+        x2, s2 = x_static - e, s_static + n2[n] - e / (1 + k2)
+
         # phase 2, integrator1 transfers: x1[n] = x1[n-1] - s1[n-1] + a (u + eu) - b (x2 + ef) + (1 + k1) s1[n]
-        start, _ = static_end(ota1, 1.0, m1)  # its output at the end of its hold phase 1
-        x_static, s_static = static_end(ota1, 1 + k1, m1 + a * (u[n] + eu[n]) - b * (x2 + ef[n]))
+        held, _ = static_end(ota1, 1.0, m1)  # its output at the end of its hold phase 1
+        rest = m1 + a * (u[n] + eu[n]) - b * (x2 + ef[n])
+        x_static, s_static = static_end(ota1, 1 + k1, rest + (1 + k1) * n1[n])
+        start = kicked_start(held, m1, rest, 1 + k1, *load["transfer1"])
         e = settling_error(x_static - start, *phase["transfer1"])
-        x1, s1 = x_static - e, s_static - e / (1 + k1)
+        x1, s1 = x_static - e, s_static + n1[n] - e / (1 + k1)
         m1 = x1 - s1
+
         # phase 2, integrator2 holds: y[n] = x2[n] - s2[n] + h2[n]
         m2 = x2 - s2
-        y_static, _ = static_end(ota2, 1.0, m2)
-        y = y_static - settling_error(y_static - x2, *phase["hold2"])
+        y_static, _ = static_end(ota2, 1.0, m2 + nh[n])
+        start = kicked_start(x2, m2, m2, 1.0, *load["hold2"])
+        y = y_static - settling_error(y_static - start, *phase["hold2"])
         y_out.append(y)
         x1_out.append(x1)
         x2_out.append(x2)
@@ -457,18 +533,23 @@ def floor_db(samples, fundamental_hz, rate=biquad.CLOCK_HZ):
     return 20 * math.log10(largest / amplitude[fundamental])
 
 
-def snr_db(samples, signal_hz, rate=biquad.CLOCK_HZ, band=BAND_HZ):
-    """The signal's bin against the sum of every other bin in the band, harmonics 2 to 10 and DC left out."""
+def band_noise(samples, signal_hz, rate=biquad.CLOCK_HZ, band=BAND_HZ):
+    """(peak amplitude of the signal, rms of every other bin in the band), harmonics 2 to 10 and DC left out."""
     amplitude, signal = spectrum(samples, signal_hz, rate)
     frequencies = np.arange(amplitude.size) * rate / len(samples)
     chosen = (frequencies >= band[0]) & (frequencies <= band[1])
     chosen[[0, signal, *harmonic_bins(signal, len(samples))]] = False
     if not np.any(chosen):
         raise measure.MeasureError(f"no bin of the record is left between {band[0]:g} and {band[1]:g} Hz")
-    noise = float(np.sum(amplitude[chosen] ** 2))
-    if noise == 0 or amplitude[signal] == 0:
+    return float(amplitude[signal]), math.sqrt(float(np.sum(amplitude[chosen] ** 2)) / 2)
+
+
+def snr_db(samples, signal_hz, rate=biquad.CLOCK_HZ, band=BAND_HZ):
+    """The signal's bin against the sum of every other bin in the band, harmonics 2 to 10 and DC left out."""
+    signal, noise = band_noise(samples, signal_hz, rate, band)
+    if noise == 0 or signal == 0:
         raise measure.MeasureError("an SNR needs both a signal and noise in the record")
-    return 10 * math.log10(amplitude[signal] ** 2 / noise)
+    return 20 * math.log10(signal / (math.sqrt(2) * noise))
 
 
 def gain_db(output, source, frequency_hz, rate=biquad.CLOCK_HZ):
@@ -504,13 +585,15 @@ def thd_case(params, settle_periods=SETTLE_PERIODS, cycles=THD_CYCLES):
 
 
 def snr_case(params, settle_periods=SETTLE_PERIODS, cycles=SNR_CYCLES):
-    """The THD case's tone with noise on: snr_db over 20 Hz to 4 kHz, and thd_db of the same record."""
+    """The THD case's tone with noise on: snr_db over 20 Hz to 4 kHz, thd_db of the same record, and noise_v, the
+    rms of the noise that the SNR counts."""
     frequency = THD_TONE[0]
     params = dataclasses.replace(params, noise=True)
     samples = record_samples(frequency, params.clock_hz, cycles * round(params.clock_hz / frequency))
     found = run(params, [THD_TONE], samples, settle_periods)
     return {"snr_db": snr_db(found.output, frequency, params.clock_hz),
-            "noisy_thd_db": thd_db(found.output, frequency, params.clock_hz)}
+            "noisy_thd_db": thd_db(found.output, frequency, params.clock_hz),
+            "noise_v": band_noise(found.output, frequency, params.clock_hz)[1]}
 
 
 def gain_case(params, frequency_hz=2e3, amplitude_v=0.05, settle_periods=SETTLE_PERIODS, least=2048):

@@ -23,6 +23,9 @@ SETTLE_GUARD = 2e-9
 LARGE_STEP = (1.0, 16e-6, 1e-9)
 SMALL_STEP = (0.01, 2e-6, 0.5e-9)
 
+NEXT_STAGE = noise.ROOT / "benches" / "next_stage.spice"
+OTA_SCHEMATIC = noise.ROOT / "cells" / "ota_folded.spice"
+
 ARRAYS = {"cin": ("integrator1", "cin"), "cfb": ("integrator1", "cfb"), "ci1": ("integrator1", "ci"),
           "cc": ("integrator2", "cc"), "cd": ("integrator2", "cd"), "ci2": ("integrator2", "ci")}
 
@@ -35,6 +38,12 @@ class BlockError(Exception):
 
 def run(folder, name, circuit, analysis, timeout=900):
     """Write and run one deck; return the path of the data file that its analysis writes."""
+    return run_deck(folder, name, f"{circuit}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+                                  f"{analysis}\n.endc\n.end\n", timeout)
+
+
+def run_deck(folder, name, body, timeout=900):
+    """Run a deck whose body follows the corner's header and leaf cells; return the path of its name.dat."""
     folder = Path(folder)
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -43,8 +52,7 @@ def run(folder, name, circuit, analysis, timeout=900):
     data = folder / f"{name}.dat"
     data.unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{circuit}\n.control\nset num_threads=1\n"
-                    f"set wr_singlescale\nset wr_vecnames\n{analysis}\n.endc\n.end\n")
+    deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{body}")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                               timeout=timeout)
@@ -101,21 +109,44 @@ def replaced(text, old, new):
 # capacitor networks
 
 def network_capacitors(folder, network):
-    """Feedback, summing-node and load capacitance a side of one phase network, built as noise.main builds them."""
+    """Feedback, summing-node and load capacitance a side of one phase network, as the noise bench builds them."""
     if network not in NETWORKS:
         raise BlockError(f"network is one of {', '.join(NETWORKS)}, not {network!r}")
     try:
-        capacitors, cmfb, wire, summing = noise.integrator_capacitors(noise.mim_law(Path(folder)))
-    except noise.NoiseError as error:
+        return noise.phase_networks(noise.mim_law(Path(folder)))[network]
+    except (noise.NoiseError, OSError) as error:
         raise BlockError(str(error)) from None
-    return {
-        "integrator1_transfer": (capacitors.ci1, capacitors.cin + capacitors.cfb + summing["first"],
-                                 capacitors.cc + cmfb["first"] + wire["first"]),
-        "integrator2_transfer": (capacitors.ci2, capacitors.cc + capacitors.cd + summing["second"],
-                                 capacitors.cfb + cmfb["second"] + wire["second"]),
-        "integrator2_hold": (capacitors.ci2, summing["second"],
-                             capacitors.cd + 2e-12 + cmfb["second"] + wire["second"]),
-    }[network]
+
+
+def phase_loads(folder):
+    """Load a side on the OTA's output in each phase network, CI aside, and the part of it that the phase switches
+    on as it starts, in F: {network: (load, switched)}. Every switched capacitor was reset to vcm or vcmi the phase
+    before."""
+    try:
+        law = noise.mim_law(Path(folder))
+        capacitors, _, wire, _ = noise.integrator_capacitors(law)
+        first, second = noise.netlist_text("integrator1"), noise.netlist_text("integrator2")
+        channel = noise.netlist_text("channel")
+        next_stage, ota = NEXT_STAGE.read_text(), OTA_SCHEMATIC.read_text()
+    except (noise.NoiseError, OSError) as error:
+        raise BlockError(str(error)) from None
+
+    # An extracted ota_folded renames its instances, so its band capacitors come from the schematic.
+    band = 2 * noise.capacitance(ota, r"xband_[pn]", law)
+    sides = {"first": first, "second": second}
+    sense = {side: noise.capacitance(text, r"xsense_p", law) for side, text in sides.items()}
+    refresh = {side: noise.capacitance(text, r"xrefresh_p", law) for side, text in sides.items()}
+    following = noise.capacitance(next_stage, r"xloadp", law)
+    if min(band, following, *sense.values(), *refresh.values()) <= 0:
+        raise BlockError("the OTA's band capacitors, the CMFB capacitors or the next stage's were not found")
+
+    # integrator1's output also carries the channel's wire to integrator2
+    kept = {"first": band + sense["first"] + wire["first"] + noise.capacitance(channel, r"cw_v1p", law),
+            "second": band + sense["second"] + wire["second"]}
+    switched = {"integrator1_transfer": ("first", capacitors.cc + refresh["first"]),
+                "integrator2_transfer": ("second", capacitors.cfb),
+                "integrator2_hold": ("second", capacitors.cd + following + refresh["second"])}
+    return {network: (kept[side] + value, value) for network, (side, value) in switched.items()}
 
 
 # static curve
@@ -305,6 +336,20 @@ def prefilter_noise(folder):
     (folder / "prefilter.dat").unlink(missing_ok=True)
     try:
         return noise.simulate(folder, "prefilter", noise.prefilter_deck())
+    except noise.NoiseError as error:
+        raise BlockError(str(error)) from None
+
+
+# OTA noise
+
+def ota_noise(folder, network):
+    """Frequency in Hz and one-sided noise in V^2/Hz at the summing node of one phase network, from the noise
+    bench's own deck, noise.ota_deck."""
+    feedback, summing, load = network_capacitors(folder, network)
+    folder = Path(folder)
+    (folder / f"{network}.dat").unlink(missing_ok=True)
+    try:
+        return noise.simulate(folder, network, noise.ota_deck(network, feedback, summing, load))
     except noise.NoiseError as error:
         raise BlockError(str(error)) from None
 

@@ -135,6 +135,30 @@ def integrator_capacitors(law):
     return found, cmfb, wire, summing
 
 
+def phase_networks(law):
+    """Feedback, summing-node and load capacitance a side of each OTA's phase network, {network: (feedback,
+    summing, load)}. Each CMFB's refresh capacitors reach its outputs in phase 2 alone, which is integrator1's
+    transfer and integrator2's hold."""
+    capacitors, _, wire, summing = integrator_capacitors(law)
+    texts = {"first": netlist_text("integrator1"), "second": netlist_text("integrator2")}
+    sense = {side: capacitance(text, r"xsense_p", law) for side, text in texts.items()}
+    refresh = {side: capacitance(text, r"xrefresh_p", law) for side, text in texts.items()}
+    following = capacitance((ROOT / "benches" / "next_stage.spice").read_text(), r"xloadp", law)
+    if min(following, *sense.values(), *refresh.values()) <= 0:
+        raise NoiseError("the CMFB capacitors or the next stage's load were not found in the netlists")
+    return {
+        # integrator1 transfers in phase 2, driving Cc of integrator2
+        "integrator1_transfer": (capacitors.ci1, capacitors.cin + capacitors.cfb + summing["first"],
+                                 capacitors.cc + sense["first"] + refresh["first"] + wire["first"]),
+        # integrator2 transfers in phase 1, driving Cfb of integrator1
+        "integrator2_transfer": (capacitors.ci2, capacitors.cc + capacitors.cd + summing["second"],
+                                 capacitors.cfb + sense["second"] + wire["second"]),
+        # integrator2 holds in phase 2, driving its own Cd and the next stage
+        "integrator2_hold": (capacitors.ci2, summing["second"],
+                             capacitors.cd + following + sense["second"] + refresh["second"] + wire["second"]),
+    }
+
+
 def ota_deck(name, feedback, summing, load):
     """ota_folded in an ideal capacitor network; only the OTA makes noise. The summing nodes and cmfb take their
     DC level through noiseless 1 Gohm resistors, cmfb from a servo that sets the output common mode to vcm."""
@@ -156,6 +180,18 @@ rholdcmfb cmfb holdcmfb 1g noisy=0
 """ + noise_control("v(sump,sumn)", "vcmi", name)
 
 
+def sampled_spectra(capacitors, continuous, temp):
+    """{source: baseband density function} for noise_model.output_variance: each continuous spectrum of
+    {source: (frequency, density)} folded by the clock, then kT/C of Cin, Cfb, Cc and Cd."""
+    spectra = {source: (lambda f, x=frequency, y=density: noise_model.folded(x, y, f))
+               for source, (frequency, density) in continuous.items()}
+    for source, capacitance in (("eu", capacitors.cin), ("ef", capacitors.cfb), ("ec", capacitors.cc), ("ed", capacitors.cd)):
+        # both sides, each sampling and transfer phase
+        variance = 4 * noise_model.kt_over_c(capacitance, temp)
+        spectra[source] = lambda f, v=variance: noise_model.white(v, f)
+    return spectra
+
+
 def report(contributions):
     total = sum(contributions.values())
     for name, variance in contributions.items():
@@ -168,32 +204,17 @@ def main():
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     try:
         law = mim_law(folder)
-        capacitors, cmfb, wire, summing = integrator_capacitors(law)
+        capacitors, _, _, _ = integrator_capacitors(law)
         for name in ("cin", "ci1", "cc", "ci2"):
             print(f"{name}_pf = {1e12 * getattr(capacitors, name):.4g}")
-        spectra = {}
-        networks = {
-            # integrator1 transfers in phase 2, driving Cc of integrator2
-            "s1": ("integrator1_transfer", capacitors.ci1, capacitors.cin + capacitors.cfb + summing["first"],
-                   capacitors.cc + cmfb["first"] + wire["first"]),
-            # integrator2 transfers in phase 1, driving Cfb of integrator1
-            "s2": ("integrator2_transfer", capacitors.ci2, capacitors.cc + capacitors.cd + summing["second"],
-                   capacitors.cfb + cmfb["second"] + wire["second"]),
-            # integrator2 holds in phase 2, driving its own Cd and the 2 pF next stage
-            "h2": ("integrator2_hold", capacitors.ci2, summing["second"],
-                   capacitors.cd + 2e-12 + cmfb["second"] + wire["second"]),
-        }
-        for source, (name, feedback, grounded, load) in networks.items():
-            frequency, density = simulate(folder, name, ota_deck(name, feedback, grounded, load))
-            spectra[source] = lambda f, x=frequency, y=density: noise_model.folded(x, y, f)
-        frequency, density = simulate(folder, "prefilter", prefilter_deck())
-        spectra["u"] = lambda f, x=frequency, y=density: noise_model.folded(x, y, f)
-        for source, capacitance in (("eu", capacitors.cin), ("ef", capacitors.cfb), ("ec", capacitors.cc), ("ed", capacitors.cd)):
-            # both sides, each sampling and transfer phase
-            variance = 4 * noise_model.kt_over_c(capacitance, temp)
-            spectra[source] = lambda f, v=variance: noise_model.white(v, f)
-        variances = noise_model.output_variance(capacitors, spectra)
-    except (NoiseError, ValueError) as error:
+        continuous = {}
+        networks = phase_networks(law)
+        sources = {"s1": "integrator1_transfer", "s2": "integrator2_transfer", "h2": "integrator2_hold"}
+        for source, name in sources.items():
+            continuous[source] = simulate(folder, name, ota_deck(name, *networks[name]))
+        continuous["u"] = simulate(folder, "prefilter", prefilter_deck())
+        variances = noise_model.output_variance(capacitors, sampled_spectra(capacitors, continuous, temp))
+    except (NoiseError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     names = {"u": "prefilter", "eu": "ktc_cin", "ef": "ktc_cfb", "ec": "ktc_cc", "ed": "ktc_cd",

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, settle_plan
+from . import measure, model, settle_plan
 
 CLOCK_HZ = 256e3
 # The record starts this long after the deck's first saved point (the start of its tran), so that the deck
@@ -16,18 +16,20 @@ RECORD_AFTER_SAVE = 50e-6
 RECORD_SAMPLES = 256
 TONES_HZ = (1e3, 2e3, 3e3, 4e3, 5e3)
 RIPPLE_HZ = 1e3
+DISTORTION_HZ = 1e3
+DISTORTION_SAMPLES = 1024
 # The load is read this long before sample falls, where it is settled and held; at the edge itself the
 # reset of the next stage follows within a nanosecond and one coarse time step would blur the two.
 GUARD = 20e-9
 
 
-def sampled(folder, name, columns):
+def sampled(folder, name, columns, samples=RECORD_SAMPLES):
     """The deck's columns at the end of each phase 2 of the record (falling edge of sample)."""
     table = measure.read_table(folder / f"{name}.dat", ["time", "clock", *columns])
     volts = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     edges = measure.crossings(table["time"], table["clock"], volts / 2, "fall")
     start = table["time"][0] + RECORD_AFTER_SAVE
-    instants = measure.instants_in(edges, start, RECORD_SAMPLES, 1 / CLOCK_HZ) - GUARD
+    instants = measure.instants_in(edges, start, samples, 1 / CLOCK_HZ) - GUARD
     return table, instants, {column: measure.at_times(table["time"], table[column], instants) for column in columns}
 
 
@@ -53,6 +55,15 @@ def ripple(folder):
     return {"ripple_in_mv": 1e3 * ripple_in, "ripple_out_uv": 1e6 * ripple_out,
             "rejection_db": 20 * math.log10(ripple_in / max(ripple_out, 1e-12)),
             "offset_mv": 1e3 * float(np.mean(samples["out"]))}
+
+
+def distortion(folder):
+    """THD of the transistor channel's held output, harmonics 2 to 10 as the error model counts them, with the
+    record's floor (its largest other bin) beside it, and the gain at the tone."""
+    _, _, samples = sampled(folder, "distortion", ["out", "emf"], DISTORTION_SAMPLES)
+    return {"thd_db": model.thd_db(samples["out"], DISTORTION_HZ, CLOCK_HZ),
+            "floor_db": model.floor_db(samples["out"], DISTORTION_HZ, CLOCK_HZ),
+            "gain_1k_db": model.gain_db(samples["out"], samples["emf"], DISTORTION_HZ, CLOCK_HZ)}
 
 
 # nodes judged in each held phase: phase 1 (clk high) and phase 2
@@ -107,7 +118,7 @@ def settle(folder, changes=None):
     return figures | {"steps_judged": len(residuals), "error_pct": worst_value}
 
 
-BENCHES = {"response": response, "ripple": ripple, "settle": settle}
+BENCHES = {"response": response, "ripple": ripple, "settle": settle, "distortion": distortion}
 
 
 def main(argv):

@@ -81,6 +81,10 @@ def test_snr_of_known_noise_tones():
     assert model.snr_db(samples, 1e3) == pytest.approx(expected, abs=1e-9)
     louder = samples + wave(count, (3.5e3, 2e-3, 1.1))
     assert model.snr_db(louder, 1e3) == pytest.approx(10 * math.log10(0.5**2 / (1e-3**2 + 4e-3**2)), abs=1e-9)
+    # the same bins as an rms beside the signal's peak
+    signal, noise = model.band_noise(samples, 1e3)
+    assert signal == pytest.approx(0.5, rel=1e-9)
+    assert noise == pytest.approx(math.sqrt((1e-3**2 + 2e-3**2) / 2), rel=1e-9)
 
 
 def test_snr_of_white_noise():
@@ -143,6 +147,24 @@ def test_a_large_step_slews_first():
     # still slewing when the phase ends: 1.5 V less 1 V slewed
     assert model.settling_error(1.5, 1e7, 20e-9, 100e-9) == pytest.approx(0.5)
     assert model.settling_error(-1.5, 1e7, 20e-9, 100e-9) == pytest.approx(-0.5)
+
+
+def test_the_kick_of_a_transfer_by_hand():
+    # CI 10 pF, Cs 2 pF (g = 1.2), 5 pF of load with 1 pF of it switched on at 0 V; before the phase the output
+    # is 0.4 V with the summing node at 0, and Cs brings 0.1 V of step (rest = 0.5 V). Charge on the output node:
+    # 10 (x - s) + 5 x = 10 * 0.4 + 4 * 0.4 = 5.6 pC, with s = (x - 0.5) / 1.2, so x = 1.4333 / 6.6667 = 0.215 V.
+    assert model.kicked_start(0.4, 0.4, 0.5, 1.2, 0.5, 0.1) == pytest.approx(0.215, rel=1e-12)
+    # the step the OTA must then settle, from there to 0.5 V on infinite gain, is 0.285 V, not 0.1 V
+    assert 0.5 - model.kicked_start(0.4, 0.4, 0.5, 1.2, 0.5, 0.1) == pytest.approx(0.285, rel=1e-12)
+
+
+def test_the_kick_of_a_hold_by_hand():
+    # no charge moves on the summing node (g = 1, rest = m), so the output shares with the switched load alone:
+    # 0.3 V on 1.5 CI kept, 0.5 CI switched on at 0 V
+    assert model.kicked_start(0.3, 0.3, 0.3, 1.0, 2.0, 0.5) == pytest.approx(0.225, rel=1e-12)
+    # nothing switched and no charge: the output stays where it was
+    assert model.kicked_start(0.3, 0.3, 0.3, 1.0, 2.0, 0.0) == pytest.approx(0.3, rel=1e-12)
+    assert model.kicked_start(0.3, 0.3, 0.3, 1.2, 2.0, 0.0) == pytest.approx(0.3, rel=1e-12)
 
 
 def test_settling_is_continuous_at_both_knees():
@@ -212,28 +234,36 @@ def test_settling_in_periods_are_an_argument():
     assert model.thd_case(params, settle_periods=0)["floor_db"] > -100
 
 
-def settled_biquad(frequency, r1, r2, rh, lost1, lost2):
+def settled_biquad(frequency, r1, r2, rh, lost1, lost2, loads):
     """Gain of the biquad whose phases leave shares r1, r2, rh of their steps, with infinite OTA gain.
 
-    Integrator1 keeps (1 - lost1) of each charge packet p and Cc samples (1 - r1) of it; integrator2 the same with
-    r2 and lost2, its step starting from the held y; its hold then leaves rh of the step from x2 to its static end.
-    The derivation in model's docstring has lost1 = r1 k1 / (1 + k1) and lost2 = r2 k2 / (1 + k2).
+    Integrator1 keeps its charge packet p less lost1 of its step and Cc samples its static end less r1 of the
+    step; integrator2 the same with r2 and lost2; its hold then leaves rh of its step. The derivation in model's
+    comment has lost1 = r1 k1 / (1 + k1) and lost2 = r2 k2 / (1 + k2). Each step runs from the kicked start to the
+    static end, with loads {phase: (load, switched)} over the feedback capacitor. With a settled hold and infinite
+    gain s = 0 before every phase, so the kicked start (m + l_kept x0 - rest / g) / (1 - 1/g + l) makes steps of
+    (p (1 + l) + l_switched m1) / D1 for integrator1, (q (1 + l) + l m2 - l_kept y) / D2 for integrator2 and
+    m2 - (l_kept / l) x2 for its hold, with D = 1 - 1/g + l.
     """
     r = biquad.design().ratios
-    a, b, c, d = (r[name] for name in ("a", "b", "c", "d"))
+    a, b, c, d, k1, k2 = (r[name] for name in ("a", "b", "c", "d", "k1", "k2"))
+    (l1, n1), (l2, n2), (lh, nh) = (loads[name] for name in model.PHASES)
+    d1, d2 = k1 / (1 + k1) + l1, k2 / (1 + k2) + l2
     z = np.exp(2j * np.pi * frequency / RATE)
-    # unknowns m1 x1 p m2 x2 y q step2, as z-transforms, driven by u = 1
+    # unknowns m1 x1 p m2 x2 y q step2 step1 step_hold, as z-transforms, driven by u = 1
     rows = [
-        ([(0, 1 - 1 / z), (2, -(1 - lost1))], 0),  # m1[n] = m1[n-1] + (1 - lost1) p[n]
-        ([(1, 1), (0, -1 / z), (2, -(1 - r1))], 0),  # x1[n] = m1[n-1] + (1 - r1) p[n]
+        ([(0, 1 - 1 / z), (2, -1), (8, lost1)], 0),  # m1[n] = m1[n-1] + p[n] - lost1 step1[n]
+        ([(1, 1), (0, -1 / z), (2, -1), (8, r1)], 0),  # x1[n] = m1[n-1] + p[n] - r1 step1[n]
         ([(2, 1), (4, b)], a),  # p[n] = a u[n] - b x2[n]
         ([(6, 1), (1, -c / z), (5, d / z)], 0),  # q[n] = c x1[n-1] - d y[n-1]
-        ([(7, 1), (6, -1), (3, -1 / z), (5, 1 / z)], 0),  # step2[n] = q[n] + m2[n-1] - y[n-1]
+        ([(7, d2), (6, -(1 + l2)), (3, -l2 / z), (5, (l2 - n2) / z)], 0),  # step2[n]
         ([(3, 1 - 1 / z), (6, -1), (7, lost2)], 0),  # m2[n] = m2[n-1] + q[n] - lost2 step2[n]
         ([(4, 1), (3, -1 / z), (6, -1), (7, r2)], 0),  # x2[n] = m2[n-1] + q[n] - r2 step2[n]
-        ([(5, 1), (3, -(1 - rh)), (4, -rh)], 0),  # y[n] = m2[n] - rh (m2[n] - x2[n])
+        ([(5, 1), (3, -1), (9, rh)], 0),  # y[n] = m2[n] - rh step_hold[n]
+        ([(8, d1), (2, -(1 + l1)), (0, -n1 / z)], 0),  # step1[n]
+        ([(9, 1), (3, -1), (4, (lh - nh) / lh)], 0),  # step_hold[n] = m2[n] - (l_kept / l) x2[n]
     ]
-    matrix, drive = np.zeros((8, 8), dtype=complex), np.zeros(8, dtype=complex)
+    matrix, drive = np.zeros((10, 10), dtype=complex), np.zeros(10, dtype=complex)
     for index, (terms, right) in enumerate(rows):
         for column, value in terms:
             matrix[index, column] += value
@@ -248,22 +278,29 @@ def test_linear_settling_errors_go_where_the_derivation_says():
     params = model.ideal()
     for name, share in (("transfer1", r1), ("transfer2", r2), ("hold2", rh)):
         params = with_phase(params, name, 1e15, time / math.log(1 / share), time)
-    r = biquad.design().ratios
+    design = biquad.design()
+    r = design.ratios
     lost1, lost2 = r1 * r["k1"] / (1 + r["k1"]), r2 * r["k2"] / (1 + r["k2"])
+    feedback = {"transfer1": design.ci1, "transfer2": design.ci2, "hold2": design.ci2}
+    loads = {name: (getattr(params, f"{name}_load_f") / feedback[name],
+                    getattr(params, f"{name}_switched_f") / feedback[name]) for name in model.PHASES}
+    unkicked = {name: (1e9, 0.0) for name in model.PHASES}
     for frequency in (500.0, 3e3):
         found = complex_gain(params, frequency)
-        assert found == pytest.approx(settled_biquad(frequency, r1, r2, rh, lost1, lost2), rel=1e-6)
-        # neither the ideal biquad, nor one where the whole error or none of it is lost
-        for other in (settled_biquad(frequency, 0, 0, 0, 0, 0), settled_biquad(frequency, r1, r2, rh, r1, r2),
-                      settled_biquad(frequency, r1, r2, rh, 0, 0)):
+        assert found == pytest.approx(settled_biquad(frequency, r1, r2, rh, lost1, lost2, loads), rel=1e-6)
+        # neither the ideal biquad, nor one where the whole error or none of it is lost, nor one without the kick
+        for other in (settled_biquad(frequency, 0, 0, 0, 0, 0, loads),
+                      settled_biquad(frequency, r1, r2, rh, r1, r2, loads),
+                      settled_biquad(frequency, r1, r2, rh, 0, 0, loads),
+                      settled_biquad(frequency, r1, r2, rh, lost1, lost2, unkicked)):
             assert abs(found / other - 1) > 1e-4
 
 
 def test_slewing_distorts_and_slower_slewing_more():
     tau = 0.2e-6
     settled = model.thd_case(with_phase(model.ideal(), "transfer1", 1e15, tau))["thd_db"]
-    slow = model.thd_case(with_phase(model.ideal(), "transfer1", 0.04e6, tau))["thd_db"]
-    slower = model.thd_case(with_phase(model.ideal(), "transfer1", 0.02e6, tau))["thd_db"]
+    slow = model.thd_case(with_phase(model.ideal(), "transfer1", 0.08e6, tau))["thd_db"]
+    slower = model.thd_case(with_phase(model.ideal(), "transfer1", 0.04e6, tau))["thd_db"]
     assert settled < -200
     assert settled < slow < slower < -60
 
@@ -323,6 +360,35 @@ def test_noise_is_seeded_and_switched():
     assert 1e-6 < np.std(first - quiet) < 1e-3
 
 
+@pytest.mark.parametrize("source", ["s1", "s2", "h2"])
+def test_ota_noise_enters_where_the_biquad_says(source):
+    """Flat noise at one summing node, near 0 K so that kT/C is out, against biquad.transfers' gain from there."""
+    density = 1e-12
+    name = {"s1": "transfer1_noise_v2_per_hz", "s2": "transfer2_noise_v2_per_hz", "h2": "hold2_noise_v2_per_hz"}
+    params = model.ideal(temp_c=-273.14, **{name[source]: np.full(2, density)})
+    found = model.snr_case(params, cycles=256)["noise_v"]
+    expected = math.sqrt(noise_model.output_variance(biquad.design(),
+                                                     {source: lambda f: np.full(np.shape(f), density)})[source])
+    assert found == pytest.approx(expected, rel=0.05)
+    # and not as from another of them, 1.4 dB or more away
+    for other in set(name) - {source}:
+        wrong = math.sqrt(noise_model.output_variance(biquad.design(),
+                                                      {other: lambda f: np.full(np.shape(f), density)})[other])
+        assert abs(found / wrong - 1) > 0.1
+
+
+def test_ota_noise_is_off_without_noise():
+    loud = {name: np.full(2, 1e-12) for name in model.OTA_NOISE}
+    quiet = model.run(model.ideal(), [model.THD_TONE], 1024, 64).output
+    assert np.array_equal(model.run(model.ideal(**loud), [model.THD_TONE], 1024, 64).output, quiet)
+    # with noise on it is there, and the seed keeps its kT/C sequence: the 0.01 K left of it is 0.6 % of 27 C's
+    without = model.run(model.ideal(noise=True), [model.THD_TONE], 1024, 64).output
+    found = model.run(model.ideal(noise=True, **loud), [model.THD_TONE], 1024, 64).output
+    assert np.std(found - without) > 1e-5
+    cold = model.run(model.ideal(noise=True, temp_c=-273.14, **loud), [model.THD_TONE], 1024, 64).output
+    assert np.std(found - cold - (without - quiet)) < 0.01 * np.std(without - quiet)
+
+
 def test_shaped_noise_has_its_density():
     count, density = 65536, 1e-12
     grid = np.array([0.0, 10e3, 10.1e3, RATE / 2])
@@ -375,6 +441,16 @@ def test_each_tone_passes_the_prefilter_response():
     ({"noise_seed": -1}, "noise_seed"),
     ({"mismatch_seed": 1.5}, "mismatch_seed"),
     ({"clock_hz": 0.0}, "clock_hz"),
+    ({"transfer1_load_f": None}, "transfer1_load_f is missing"),
+    ({"transfer2_load_f": 20.0}, "transfer2_load_f"),
+    ({"hold2_switched_f": 30e-12}, "hold2_switched_f"),
+    ({"transfer1_switched_f": -1e-12}, "transfer1_switched_f"),
+    ({"hold2_noise_v2_per_hz": None}, "hold2_noise_v2_per_hz is missing"),
+    ({"ota_noise_hz": np.array([0.0, 1e6])}, "ota_noise_hz reaches"),
+    ({"ota_noise_hz": np.array([100.0, 0.0])}, "ota_noise_hz does not increase"),
+    ({"transfer1_noise_v2_per_hz": np.array([1e-15, -1e-15])}, "transfer1_noise_v2_per_hz holds a negative"),
+    ({"transfer2_noise_v2_per_hz": np.array([1e-15, 1e-15, 1e-15])}, "ota_noise_hz has 2 values"),
+    ({"hold2_noise_v2_per_hz": np.array([1e-15, math.nan])}, "hold2_noise_v2_per_hz"),
 ])
 def test_a_missing_or_garbled_parameter_fails(changes, named):
     params = model.ideal(**changes)

@@ -3,6 +3,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+import pytest
+
+from sieve import model_bench, noise_model
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -20,3 +25,14 @@ def test_the_bench_fails_on_a_missing_header(tmp_path):
     result = subprocess.run([sys.executable, "-m", "sieve.model_bench"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 1 and result.stderr.startswith("error:") and "thd_db" not in result.stdout
+
+
+def test_the_noise_grid_holds_flicker_noise():
+    # 1/f out to 10 MHz, where an even grid from 0 Hz reads 2.6 times the noise in the band
+    frequency = np.geomspace(1.0, 1e9, 181)
+    density = 1e-11 / frequency + 1e-18
+    band = np.linspace(20.0, 4e3, 800)
+    exact = np.trapezoid(noise_model.folded(frequency, density, band), band)
+    on_grid = np.interp(band, model_bench.NOISE_GRID_HZ,
+                        noise_model.folded(frequency, density, model_bench.NOISE_GRID_HZ))
+    assert np.trapezoid(on_grid, band) == pytest.approx(exact, rel=1e-3)

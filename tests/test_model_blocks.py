@@ -99,6 +99,62 @@ def test_run_leaves_no_stale_data(tmp_path, monkeypatch):
         model_blocks.read_table(data, ("time",), 1)
 
 
+# phase networks
+
+def test_phase_loads_from_the_netlists(tmp_path, monkeypatch):
+    # 1 fF per um2 and no edge growth, so every MIM is its w l in fF
+    monkeypatch.setattr(model_blocks.noise, "mim_law", lambda folder: (1e-15, 0.0))
+    (tmp_path / "cells.spice").write_text("* no integrators here\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    unit, band, sense, refresh, following = 22.21**2, 2 * 2 * 49.85**2, 15.66**2, 11.03**2, 31.47**2
+    kept_first = band + sense + 40  # the channel's wire to integrator2
+    kept_second = band + sense + 340  # integrator2's own wire
+    expected = {
+        "integrator1_transfer": (kept_first, 2 * unit + refresh),  # Cc and the CMFB refresh
+        "integrator2_transfer": (kept_second, 3 * unit),  # Cfb
+        "integrator2_hold": (kept_second, 2 * unit + following + refresh),  # Cd, the next stage and the refresh
+    }
+    found = model_blocks.phase_loads(tmp_path)
+    assert set(found) == set(model_blocks.NETWORKS)
+    for network, (kept, switched) in expected.items():
+        load, found_switched = found[network]
+        assert found_switched == pytest.approx(switched * 1e-15, rel=1e-9)
+        assert load == pytest.approx((kept + switched) * 1e-15, rel=1e-9)
+
+
+def test_ota_noise_runs_the_noise_bench_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_blocks.noise, "mim_law", lambda folder: (2e-15, 0.1))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    (tmp_path / "cells.spice").write_text("* no integrators here\n")
+    frequency = np.geomspace(1.0, 1e9, 30)
+    decks = []
+
+    def ngspice(command, cwd, **options):
+        decks.append((cwd / command[-1]).read_text())
+        np.savetxt(cwd / "integrator2_hold.dat", np.column_stack([frequency, 1e-8 / np.sqrt(frequency)]))
+        return subprocess.CompletedProcess(command, 0, stdout="", stderr="")
+
+    monkeypatch.setattr(model_blocks.subprocess, "run", ngspice)
+    found_hz, density = model_blocks.ota_noise(tmp_path, "integrator2_hold")
+    assert found_hz == pytest.approx(frequency)
+    assert density == pytest.approx(1e-16 / frequency)
+    # exactly the noise bench's deck for that network
+    feedback, summing, load = model_blocks.network_capacitors(tmp_path, "integrator2_hold")
+    assert decks[-1].endswith(model_blocks.noise.ota_deck("integrator2_hold", feedback, summing, load) + "\n.end\n")
+    assert f"cloadp outp 0 {load:.6g}" in decks[-1]
+
+
+def test_ota_noise_leaves_no_stale_data(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_blocks.noise, "mim_law", lambda folder: (2e-15, 0.1))
+    fake_ngspice(monkeypatch, tmp_path, "", code=1)
+    (tmp_path / "cells.spice").write_text("* no integrators here\n")
+    np.savetxt(tmp_path / "integrator1_transfer.dat", np.ones((30, 2)))
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.ota_noise(tmp_path, "integrator1_transfer")
+    assert not (tmp_path / "integrator1_transfer.dat").exists()
+
+
 # static curve
 
 def servo_sweep(gain=1e4, reach=1.6, points=201):

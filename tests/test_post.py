@@ -14,15 +14,15 @@ def write(path, columns):
     np.savetxt(path, rows, header=" ".join(names), comments="")
 
 
-def held_channel(gain_of, steps=40, periods=400):
+def held_channel(gain_of, steps=40, periods=400, tones=post.TONES_HZ):
     """sample is high in the second half of each period. The load holds the output there and a little past
     the falling edge, and is reset to 0 for the rest of the first half."""
     index = np.arange(periods * steps)
     time = index * PERIOD / steps
     clock = np.where(index % steps >= steps // 2, 1.8, 0.0)
-    emf = sum(0.05 * np.sin(2 * np.pi * f * time) for f in post.TONES_HZ)
+    emf = sum(0.05 * np.sin(2 * np.pi * f * time) for f in tones)
     held_at = ((index - 2) // steps + 1) * PERIOD
-    out = sum(0.05 * 10 ** (gain_of(f) / 20) * np.sin(2 * np.pi * f * held_at) for f in post.TONES_HZ)
+    out = sum(0.05 * 10 ** (gain_of(f) / 20) * np.sin(2 * np.pi * f * held_at) for f in tones)
     out = np.where((clock > 0.9) | (index % steps < 2), out, 0.0)
     return time, clock, emf, out
 
