@@ -25,6 +25,10 @@ vnext vddnext 0 pwl(0 0 20u {vdd})
 vnextcm cmnext 0 {vdd/2}
 xnext outp outn loadp loadn sample cmnext vddnext vss next_stage
 
+* At the default reltol of 1e-3 the held output took sporadic steps of up to 13 mV at the signal's peaks,
+* which spread a floor of -65 dB over the whole spectrum; at 1e-4 the floor is below -110 dB.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 save v(loadp) v(loadn) v(sample) v(emfp) v(emfn)

@@ -150,13 +150,33 @@ below 3 kHz is the prefilter's gain at each corner.
 
 .. image:: datasheet_prefilter.png
 
+The prefilter's response from .ac of the transistors at each corner, with its loss at the clock frequency
+as dots. Its corner moves with the RC spread of the kit's resistor and MIM corners, and ff_cold, with both
+low, keeps the least loss (42.8 dB).
+
 .. image:: datasheet_noise.png
+
+Output noise by source from the noise estimate at 125 C. At ff_cold, the worst corner, the kT/C of the four
+sampling capacitors gives half of the noise power, the prefilter a fifth and the OTAs the rest.
 
 .. image:: datasheet_thd.png
 
+THD against input level from the error model. At 1 Vpp the worst corner, ss_hot, stays 29 dB inside the
+limit, and it reaches the limit near 1.6 Vpp, where the OTAs' gain has fallen with swing. The transistor
+channel at tt reads -93.3 dB at 1 Vpp (``make distortion``, schematic, reltol 1e-4), 21 dB above the model,
+because the model takes the prefilter and the switches as linear. The model's SNR with that tone, over
+20 Hz to 4 kHz, is 80.1 to 82.5 dB over the corners.
+
 .. image:: datasheet_ripple_seeds.png
 
+Supply ripple rejection over the ten mismatch samples at tt. Without mismatch the two halves cancel the
+ripple to 115 dB or better, so the rejection is set by capacitor and transistor mismatch. Every sample meets
+55 dB, and four of them miss the stretch goal of 70 dB.
+
 .. image:: integrator1_layout.png
+
+integrator1 as drawn: the common-centroid capacitor array in the middle, the switch column on its input
+side and the OTA with its CMFB on the other.
 
 What changed from the classic voice-band channel
 ------------------------------------------------
@@ -180,7 +200,7 @@ Area and power
 integrator1 is drawn and measures 227,383 um2, with 57,000 um2 of MIM capacitors in it. The other blocks are
 not drawn yet. Their netlists hold about 99,000 um2 of MIM (prefilter 61,000, integrator2 27,000, bias
 11,000) and 30,000 um2 of high_po resistor body in the prefilter. Packed as densely as integrator1, that is
-an estimate of 0.55 mm2 for the whole channel.
+an estimate of about 0.65 mm2 for the whole channel.
 
 The power figure is the supply charge of the whole channel over whole clock periods, with the next stage on
 its own supply.

@@ -96,10 +96,10 @@ header and netlist, in 20 to 30 s:
 Figures
 -------
 
-From the clean-clone run of ``.ci/run`` on 2026-12-25 (commit 8fbec9d), model with parameters from the
+From the clean-clone run of ``.ci/run`` on 2026-12-25 (commit 370123a), model with parameters from the
 schematic blocks at each corner. THD is 1 kHz at 1 Vpp differential at the source EMF, SNR is over 20 Hz
-to 4 kHz with the same tone, and the gain at 2 kHz is at 50 mV peak as in the response bench. The
-transistor column is the response bench of the same run.
+to 4 kHz with the same tone and every noise source on, and the noise is the model's in the same band beside
+the noise bench's estimate built from the same block runs.
 
 .. list-table::
    :header-rows: 1
@@ -109,41 +109,104 @@ transistor column is the response bench of the same run.
      - OTA gain at 1.2 V out, dB
      - thd_db
      - snr_db
-     - gain_2k_db, model
-     - gain_2k_db, transistors
+     - Noise, model, uVrms
+     - Noise, estimate, uVrms
    * - tt
      - 81.4
      - 46.3
      - -114.3
-     - 81.9
-     - -0.2690
-     - -0.2649
+     - 81.0
+     - 32.9
+     - 33.2
    * - ss_cold
      - 82.1
      - 40.5
      - -112.5
-     - 83.2
-     - -0.2648
-     - -0.2733
+     - 82.5
+     - 27.8
+     - 28.1
    * - ss_hot
      - 79.3
      - 28.3
      - -95.5
-     - 80.8
-     - -0.2637
-     - -0.2665
+     - 80.1
+     - 36.8
+     - 37.2
    * - ff_cold
      - 82.0
      - 75.3
      - -123.2
-     - 82.7
-     - -0.2780
-     - -0.2866
+     - 81.9
+     - 29.8
+     - 30.1
+
+The noise here is at each corner's own temperature. The sign-off's noise row is run at 125 C at every corner.
 
 The OTAs' gain falls fastest with swing at ss_hot, where THD is worst, 29 dB inside the limit of -66 dB.
 At 1 Vpp the integrators swing about 0.5 V. Every phase slews, once the kick is counted, but what is left
 at the end of a phase stays far below a microvolt, so in this model the distortion comes from the gain curve
 alone.
+
+Agreement with the transistors
+------------------------------
+
+The ``agreement`` bench runs the transistor channel at its corner with tones of 50 mV peak differential at
+2 and 4 kHz through 1 kohm a side, and reads both gains from 128 held samples from 0.5 ms, the shortest
+coherent record that has settled (Simulation time and accuracy of the channel benches, section Agreement
+record). It then builds the model from its own block runs at the same corner and runs the same two tones.
+Both figures are magnitudes of model minus transistors. The 2 kHz row is the specification's (0.1 dB). The
+4 kHz row (0.05 dB) is the project's, because the gain there moves 8.7 dB per unit of frequency over corner,
+so 0.05 dB is a corner shift of 0.6 %, and a model with ideal OTAs would already pass at 2 kHz.
+
+.. list-table:: Agreement bench, clean-clone run of 370123a, schematic channel
+   :header-rows: 1
+
+   * - Corner
+     - 2 kHz, transistors
+     - 2 kHz, model
+     - gain_2k_error_db
+     - 4 kHz, transistors
+     - 4 kHz, model
+     - gain_4k_error_db
+     - Channel CPU, s
+   * - tt
+     - -0.2641
+     - -0.2690
+     - 0.0049
+     - -3.0159
+     - -3.0182
+     - 0.0023
+     - 188
+   * - ss_cold
+     - -0.2685
+     - -0.2648
+     - 0.0037
+     - -3.0358
+     - -3.0325
+     - 0.0033
+     - 170
+   * - ss_hot
+     - -0.2622
+     - -0.2637
+     - 0.0014
+     - -3.0447
+     - -3.0444
+     - 0.0002
+     - 185
+   * - ff_cold
+     - -0.2768
+     - -0.2780
+     - 0.0012
+     - -3.0184
+     - -3.0187
+     - 0.0003
+     - 546
+
+The response bench of the same run, with five tones over a 1 ms record, read -0.2649, -0.2733, -0.2665
+and -0.2866 dB at 2 kHz and -3.0111, -3.0378, -3.0423 and -3.0263 dB at 4 kHz. The two transistor benches
+differ by up to 0.010 dB at 2 kHz (ff_cold). That is what trtol 15 and a different set of tones leave
+between two readings of the same circuit, and it is larger than any difference between the model and the
+agreement bench's own transistor run.
 
 How far the curve may fall before THD reaches the limit was tried on the ss_cold parameters (model only).
 With the same curve squeezed onto a narrower output range, THD stays at -105 dB on 80 % of the range,
@@ -185,3 +248,38 @@ signal, as a reading of the netlist predicts. Three other slips of ota_folded we
 the limit as well: the load and cascode gate lines swapped (-88.6 dB), the NMOS cascodes a tenth as wide
 (-95.5 dB), and the PMOS cascode bias's triode device ten times wide (-106 dB) or long (-110 dB).
 
+
+THD from the transistors
+------------------------
+
+``make distortion`` runs the transistor channel at tt with the THD case's tone (1 kHz, 1 Vpp differential at
+the source EMF, through 1 kohm a side) and reads the same harmonics, 2 to 10, from 1024 held samples (four
+cycles) after 1.5 ms. The same make target runs the model bench beside it. It is not part of CI, because
+the run takes about an hour of CPU at the tolerance it needs (the failure note on transistor THD at the
+default tolerance).
+
+.. list-table:: Schematic channel and model at tt, 2026-12-25
+   :header-rows: 1
+
+   * - Figure
+     - Transistors, reltol 1e-4
+     - Transistors, default reltol
+     - Model
+   * - thd_db
+     - -93.3
+     - -59.3
+     - -114.3
+   * - Record floor, dB
+     - -113.8
+     - -65.1
+     - -193
+   * - Gain at 1 kHz, dB
+     - -0.0250
+     - -0.0255
+     - not printed
+
+The transistors' harmonics are odd (third -95.0 dB, fifth -100.4 dB, seventh -102.5 dB, the even ones
+below -134 dB), so the channel's halves are balanced, and they sit some 20 dB above the model's. The model's
+prefilter is linear and its switches are ideal, and we expect the difference to lie there (the prefilter's
+resistors and Miller OTA, the switches' charge), but the run was not split further. Both readings are far
+inside the limit of -66 dB. The run at the default reltol is kept in the table as the failure that it was.

@@ -290,12 +290,17 @@ After the second round below, clean-clone runs of ``.ci/run`` (empty HOME, 8 cor
      - 2341 s
      - 240.0 min
      - settle plan put back, the model bench added (about 25 s a corner)
+   * - 2026-12-25, commit 370123a
+     - 2683 s
+     - 262.4 min
+     - the agreement bench (four transistor runs of 1.01 ms, 170 to 546 s each) and the cascode-bias fault
 
-The ngspice runs of the last one add up to 232 CPU-min by their own cpu_s. Both aims are still missed, and
+The ngspice runs of 8fbec9d add up to 232 CPU-min by their own cpu_s, and the agreement runs of 370123a
+add 18 CPU-min to that. Both aims are still missed, and
 the row stays in signoff/pending. Three rounds of cuts are recorded here (trtol and record lengths with
 shared bootstraps, the joined fingers with the run scheduling, and the shorter ripple and settle records,
 both put back). What is left is set by the Newton failures at the phase edges described below, which no
-simulator option removed, and by the number of long runs that the rows ask for (23 schematic channel runs
+simulator option removed, and by the number of long runs that the rows ask for (27 schematic channel runs
 and five with integrator1 extracted).
 
 What drives the Newton iterations

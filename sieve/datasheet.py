@@ -110,7 +110,8 @@ def characteristics(run):
 
     def row(label, conditions, name, source=None):
         values, unit, netlist = run.row(name)
-        lines.append((label, conditions, values, unit, source or netlist))
+        # signoff names the netlist of a bench with no drawn cell "configured"
+        lines.append((label, conditions, values, unit, source or {"configured": "schematic"}.get(netlist, netlist)))
 
     row("-3 dB corner", f"{corners}", "corner_frequency")
     row("-3 dB corner", f"{corners}, integrator1 extracted", "corner_frequency_extracted", "extracted")
@@ -165,11 +166,13 @@ def table(lines, run_name):
            "     - Source"]
     for label, conditions, values, unit, source in lines:
         numbers = list(values.values())
-        typical = values.get("tt", "")
+        typical = next((value for where, value in values.items()
+                        if where.split()[0] == "tt" and "sample" not in where), "")
         out += [f"   * - {label}", f"     - {conditions}", f"     - {number(min(numbers))}",
                 f"     - {number(typical) if typical != '' else '-'}", f"     - {number(max(numbers))}",
                 f"     - {unit}", f"     - {source}"]
-    out += ["", f"Min and max are over every corner or sample that the row is run at, typ is tt. From {run_name}.", ""]
+    out += ["", f"Min and max are over every corner or sample that the row is run at, typ is tt without mismatch. "
+                f"From {run_name}.", ""]
     return "\n".join(out)
 
 

@@ -48,13 +48,15 @@ stage samples it in phase 2 from the `sample` port.
 
 ## Results
 
-The table is the sign-off's own, from one clean-clone run of `.ci/run` on 2026-12-25 (commit 8fbec9d): the
-channel rows on the schematic (`signoff/channel.toml`), THD from the error model with its parameters from
-block runs at each corner, and the last three rows with integrator1 extracted from its layout
-(`signoff/integrator1.toml`, which also passed DRC, LVS and its layout fault). "Worst" is over the four
-corners, or over the ten mismatch samples where the row says so. integrator1 measures 227,383 um2 with
-13,862 fF of extracted wiring, and the layout notes compare the corner, schematic against extracted, at
-every corner. Model agreement waits for its bench (signoff/pending).
+The table is the sign-off's own, from one clean-clone run of `.ci/run` on 2026-12-25 (commit 370123a): the
+channel rows on the schematic (`signoff/channel.toml`), THD and the agreement rows from the error model with
+its parameters from block runs at each corner, and the last three rows with integrator1 extracted from its
+layout (`signoff/integrator1.toml`, which also passed DRC, LVS and its layout fault). "Worst" is over the four
+corners, or over the ten mismatch samples where the row says so. Both configurations ended in SIGNOFF PASS;
+the two stretch rows that were missed gate nothing and stand in `signoff/pending`. integrator1 measures
+227,383 um2 with 13,862 fF of extracted wiring, and the layout notes compare the corner, schematic against
+extracted, at every corner. The datasheet (`doc/datasheet.rst`) gives minimum, typical and maximum of each
+figure, and the error model notes the model's figures beside the transistors'.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -67,10 +69,10 @@ every corner. Model agreement waits for its bench (signoff/pending).
 | transistor channel with mismatch, 20 mV ripple over its 1 kHz differential output | at least 55 dB | 65.608 | tt sample 3 | met on the schematic |
 | stretch goal of the specification | at least 70 dB | 115.17 | ss_hot | met on the schematic (stretch) |
 | stretch goal of the specification, on the mismatch seeds | at least 70 dB | 65.608 | tt sample 3 | missed on the schematic (stretch) |
-| estimate: .noise of the prefilter and OTAs plus computed sampled kT/C of every switched capacitor | at most 50 uVrms | 39.9 | ff_cold temp=125 | met on the schematic |
-| stretch goal of the specification, same estimate | at most 30 uVrms | 39.9 | ff_cold temp=125 | missed on the schematic (stretch) |
+| estimate: .noise of the prefilter and OTAs plus computed sampled kT/C of every switched capacitor | at most 50 uVrms | 39.91 | ff_cold temp=125 | met on the schematic |
+| stretch goal of the specification, same estimate | at most 30 uVrms | 39.91 | ff_cold temp=125 | missed on the schematic (stretch) |
 | error model, 1 kHz at 1 Vpp differential, parameters from this corner's block runs | at most -66 dB | -95.48 | ss_hot | met on the schematic |
-| magnitude of model minus transistor channel gain at 2 kHz | at most 0.1 dB | - | - | not measured |
+| magnitude of model minus transistor channel gain at 2 kHz | at most 0.1 dB | 0.0049145 | tt | met on the schematic |
 | transistor channel with clock running, from the supply current averaged over whole clock periods | at most 0.9 mW | 0.45767 | tt | met on the schematic |
 | worst residual at the end of a phase as a share of its step; 0.05 percent sits below the THD limit | at most 0.05 % | 0.02919 | ff_cold | met on the schematic |
 | phase margin of the Miller OTA's differential loop in the prefilter | at least 60 deg | 72.584 | ff_cold | met |
@@ -87,10 +89,14 @@ every corner. Model agreement waits for its bench (signoff/pending).
 | least drain-source margin over vdsat of the Miller OTA's saturated devices | at least 50 mV | 94.064 | ss_cold vdd=1.6 | met on the schematic |
 | least drain-source margin over vdsat of the folded-cascode OTA's saturated devices | at least 50 mV | 124.95 | ss_cold vdd=1.6 | met on the schematic |
 | switch_settling at ff, 125 C and 1.62 V, found by the crossing runs | at most 0.05 % | 0.033156 | ff_cold temp=125 vdd=1.62 | met on the schematic |
+| magnitude of model minus transistor channel gain at 4 kHz; 0.05 dB there is a corner shift of about 0.6 % | at most 0.05 dB | 0.0032869 | ss_cold | met on the schematic |
 | largest on-resistance of switch_boot with its low-impedance side anywhere from 0.2 to 1.2 V | at most 500 ohm | 387.25 | ss_hot | met on the schematic |
 | -3 dB corner of the transistor channel with integrator1 extracted from its layout, 4 kHz within 3 percent | at least 3880, at most 4120 Hz | 3986.7 | ss_hot | met |
 | 20 mV ripple at 1 kHz on vdd over the differential output, with integrator1 extracted | at least 55 dB | 85.173 | tt | met |
 | mean differential output with the inputs at rest, with integrator1 extracted | at least -1, at most 1 mV | 0.071982 | tt | met |
+
+Outside CI, `make distortion` runs the transistor channel at tt with the THD case's tone: -93.3 dB, beside
+-114.3 dB from the model (error model notes, section THD from the transistors).
 
 ## Set-up and test
 
@@ -114,14 +120,18 @@ make check
 It runs the pytest checks of the measurement, noise and model code, draws and extracts integrator1 (`make layout`), runs
 `signoff run signoff/channel.toml` (the schematic channel) and `signoff run signoff/integrator1.toml` (DRC,
 LVS and extraction of integrator1, and the channel with the extracted integrator1) side by side, then prints
-`signoff/pending`. On 8 cores, one clean-clone run of `.ci/run` on 2026-12-25 (commit 8fbec9d) took 2341 s
-(39 min) and 240.0 CPU-min, over the aim of 30 min and 200 CPU-min (Simulation time and accuracy of the channel
-benches, section CI time). By its CPU time the same work would take about two hours on two cores.
+`signoff/pending`. On 8 cores, one clean-clone run of `.ci/run` on 2026-12-25 (commit 370123a) took 2683 s
+(45 min) and 262.4 CPU-min, over the aim of 30 min and 200 CPU-min (Simulation time and accuracy of the channel
+benches, section CI time). By its CPU time the same work would take about two hours and ten minutes on two
+cores.
 
 `make sim` runs the response bench at tt and prints the gains. `make BENCH CORNER=ss_cold` runs one bench
 at one corner, and `make optable` writes the operating-point tables in `doc/operating_points.rst`.
 `make layout-png` redraws `doc/integrator1_layout.png`. `make crossings`, which CI does not run, runs each
-block's shortest bench at the crossing corners and writes `doc/crossings.rst`.
+block's shortest bench at the crossing corners and writes `doc/crossings.rst`. `make distortion`, also
+outside CI, runs the transistor channel's THD at tt beside the model's (about an hour of CPU), and
+`make datasheet SIGNOFF_RUN=... RUN="..."` writes the datasheet's table and plots from a whole sign-off's
+run folders.
 
 ## Layout of the repository
 
@@ -134,4 +144,4 @@ block's shortest bench at the crossing corners and writes `doc/crossings.rst`.
 | signoff | the sign-off configurations, their locked limits and the list of open items |
 | crossings | the configuration and script of the crossing runs |
 | tests | pytest checks, and the planted faults in tests/faults |
-| doc | design review, layout and simulation-time notes, crossing runs, failure notes and operating points |
+| doc | datasheet, design review, error model, layout and simulation-time notes, crossing runs, failure notes and operating points |
