@@ -16,7 +16,7 @@ CH_CORES := $(shell n=$(CORES); echo $$(( n - (n / 4 > 0 ? n / 4 : 1) > 0 ? n - 
 BENCHES := response prefilter ripple settle noise clocks boot startup \
            loop_prefilter loop_integrator1 loop_integrator2 headroom_miller headroom_folded model agreement
 
-.PHONY: all sim distortion datasheet check test signoff signoff-channel signoff-integrator1 layout layout-png pending optable lock crossings $(BENCHES)
+.PHONY: all sim distortion corner-2k divider-flow datasheet check test signoff signoff-channel signoff-integrator1 layout layout-png pending optable lock crossings $(BENCHES)
 
 all: check
 
@@ -31,6 +31,16 @@ sim:
 distortion:
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) distortion model --corner tt | tee build/distortion_tt.txt
+
+# outside CI: the corner of the 2 kHz setting at tt, which must lie within 3 % of 2 kHz
+corner-2k:
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) response_2k --corner tt | tee build/corner_2k_tt.txt
+	$(PYTHON) -m sieve.corner_check build/corner_2k_tt.txt 2000 0.03
+
+# the divider through the stock OpenROAD flow, and its netlist of kit cells for the channel benches
+divider-flow:
+	flow/divider.sh
 
 # the datasheet's table and plots from a whole sign-off: make datasheet SIGNOFF_RUN=build/signoff RUN="..."
 SIGNOFF_RUN ?= build/signoff

@@ -33,13 +33,17 @@ ac lin 1 4k 4k
 let g_4k = db(v(outp)-v(outn))
 ac lin 1 256k 256k
 let g_256k = db(v(outp)-v(outn))
+* the 2 kHz setting of the clock divider samples at 128 kHz
+ac lin 1 128k 128k
+let g_128k = db(v(outp)-v(outn))
 
 * a dead or saturated filter has no unity passband, and gives no figures
 let gain_lf_db = ac1.g_lf
 if abs(gain_lf_db) lt 0.5
   let atten_256k_db = gain_lf_db - ac3.g_256k
   let droop_4k_db = gain_lf_db - ac2.g_4k
-  print gain_lf_db atten_256k_db droop_4k_db
+  let atten_128k_db = gain_lf_db - ac4.g_128k
+  print gain_lf_db atten_256k_db droop_4k_db atten_128k_db
 else
   echo "error: low-frequency gain $&gain_lf_db dB, the prefilter is not working"
 end

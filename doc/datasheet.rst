@@ -194,6 +194,51 @@ The architecture is the classic voice-band one, carried to a single 1.8 V supply
 - The channel is differential end to end, so that supply ripple from the digital core arrives as common
   mode.
 
+Programmable clock
+------------------
+
+The later version takes a 1.024 MHz master clock and divides it in ``clock_divider``, a small block of the
+kit's standard cells in front of clock_phases. The select sets the clock and with it the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slow
+     - Channel clock
+     - Corner
+     - Source of the corner figure
+   * - 0
+     - 256 kHz
+     - 3985.7 to 3999.7 Hz over the corners
+     - schematic, the table above
+   * - 1
+     - 128 kHz
+     - 1998.9 Hz at tt
+     - schematic, clocked from a 128 kHz source in place of the divider (``make corner-2k``)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - master
+     - input
+     - 1.024 MHz master clock, in place of ``clk``
+   * - reset
+     - input
+     - synchronous reset of the divider, active high, on the master clock
+   * - slow
+     - input
+     - setting, from a register on the master clock
+
+A change of ``slow`` takes effect at the end of the output period under way, so every phase keeps at least
+the fast setting's length. A reset ends a high half at once, so it is meant for start-up. At the 2 kHz
+setting the prefilter, which stays at 16 kHz, keeps at least 30.9 dB of loss at the 128 kHz clock (ff_cold,
+prefilter bench). The divider routes in 224 um2 of cells with 0.16 ns of hold slack at the fast corner and
+485.8 ns of setup slack at the slow one (clock divider notes). The channel clocked by the divider's
+transistor netlist has not been simulated to a result yet, so its figures with the divider acting are open.
+
 Area and power
 --------------
 

@@ -128,6 +128,8 @@ def characteristics(run):
                       run.figure("agreement", "command.log", f"gain_{tone}_error_db"), "dB", "model, schematic"))
     row("Prefilter loss at 256 kHz", "against its low-frequency gain", "prefilter_attenuation")
     row("Prefilter droop at 4 kHz", "low-frequency gain minus gain at 4 kHz", "prefilter_droop")
+    lines.append(("Prefilter loss at 128 kHz", "2 kHz setting, against its low-frequency gain",
+                  run.figure("prefilter", "run.log", "atten_128k_db"), "dB", "schematic"))
     row("Supply ripple rejection", "20 mV at 1 kHz on vdd", "ripple_rejection")
     row("Supply ripple rejection", "tt, ten mismatch samples", "ripple_rejection_mismatch")
     row("Supply ripple rejection", "tt, integrator1 extracted", "ripple_rejection_extracted", "extracted")
@@ -150,6 +152,7 @@ def characteristics(run):
     row("Phase high time", "either phase", "clock_phase")
     row("Start-up common-mode error", "source common mode rising behind the supply", "startup_common_mode")
     row("Start-up gain error", "1 kHz, after that late start", "startup_gain")
+    row("Divider slack", "routed, slow and fast Liberty, 5 % derate", "divider_slack", "routed netlist")
     row("Headroom, Miller OTA", "ss_cold, 1.6 V", "headroom_miller")
     row("Headroom, folded-cascode OTA", "ss_cold, 1.6 V", "headroom_folded")
     return lines

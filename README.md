@@ -117,7 +117,7 @@ The test command, which CI runs through `.ci/run`, is
 make check
 ```
 
-It runs the pytest checks of the measurement, noise and model code, draws and extracts integrator1 (`make layout`), runs
+It runs the pytest checks of the measurement, noise, model and netlist code, draws and extracts integrator1 (`make layout`), runs
 `signoff run signoff/channel.toml` (the schematic channel) and `signoff run signoff/integrator1.toml` (DRC,
 LVS and extraction of integrator1, and the channel with the extracted integrator1) side by side, then prints
 `signoff/pending`. On 8 cores, one clean-clone run of `.ci/run` on 2026-12-25 (commit 370123a) took 2683 s
@@ -131,7 +131,9 @@ at one corner, and `make optable` writes the operating-point tables in `doc/oper
 block's shortest bench at the crossing corners and writes `doc/crossings.rst`. `make distortion`, also
 outside CI, runs the transistor channel's THD at tt beside the model's (about an hour of CPU), and
 `make datasheet SIGNOFF_RUN=... RUN="..."` writes the datasheet's table and plots from a whole sign-off's
-run folders.
+run folders. `make divider-flow` runs the clock divider through the stock OpenROAD flow (its netlist of kit
+cells is committed as `cells/clock_divider.spice`), and `make corner-2k` measures the corner of the 2 kHz
+setting at tt (clock divider notes).
 
 ## Layout of the repository
 
@@ -143,5 +145,8 @@ run folders.
 | layout | klayout.db scripts that draw integrator1, and the script that joins the fingers of its extracted netlist |
 | signoff | the sign-off configurations, their locked limits and the list of open items |
 | crossings | the configuration and script of the crossing runs |
+| rtl | the clock divider of the later version, in SystemVerilog |
+| tb | the divider's Icarus testbench, its runner, and the Verilog view of its netlist of kit cells |
+| flow | the divider's stock OpenROAD flow on sky130hd, and the conversion of its routed netlist to SPICE |
 | tests | pytest checks, and the planted faults in tests/faults |
 | doc | datasheet, design review, error model, layout and simulation-time notes, crossing runs, failure notes and operating points |
