@@ -35,7 +35,7 @@ done
 start=$(date +%s)
 rm -rf "$work"
 mkdir -p "$work"
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/divider/config.mk" WORK_HOME="$work" NUM_CORES=2 \
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/divider/config.mk" WORK_HOME="$work" NUM_CORES=2 \
     > "$work/flow.log" 2>&1 || { tail -n 20 "$work/flow.log" >&2; fail "the flow failed, see $work/flow.log"; }
 for file in 6_final.odb 6_final.spef 6_final.v; do
     [ -s "$results/$file" ] || fail "the flow left no $file"

@@ -152,7 +152,6 @@ def characteristics(run):
     row("Phase high time", "either phase", "clock_phase")
     row("Start-up common-mode error", "source common mode rising behind the supply", "startup_common_mode")
     row("Start-up gain error", "1 kHz, after that late start", "startup_gain")
-    row("Divider slack", "routed, slow and fast Liberty, 5 % derate", "divider_slack", "routed netlist")
     row("Headroom, Miller OTA", "ss_cold, 1.6 V", "headroom_miller")
     row("Headroom, folded-cascode OTA", "ss_cold, 1.6 V", "headroom_folded")
     return lines
