@@ -294,6 +294,11 @@ After the second round below, clean-clone runs of ``.ci/run`` (empty HOME, 8 cor
      - 2683 s
      - 262.4 min
      - the agreement bench (four transistor runs of 1.01 ms, 170 to 546 s each) and the cascode-bias fault
+   * - 2026-12-25, commit 27ac534
+     - 2841 s
+     - 282.6 min
+     - the divider's testbench and flow at each corner (its flow rows failed at once on the test command's make
+       flags, fixed after), the prefilter's 128 kHz point
 
 The ngspice runs of 8fbec9d add up to 232 CPU-min by their own cpu_s, and the agreement runs of 370123a
 add 18 CPU-min to that. Both aims are still missed, and

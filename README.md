@@ -95,6 +95,21 @@ figure, and the error model notes the model's figures beside the transistors'.
 | 20 mV ripple at 1 kHz on vdd over the differential output, with integrator1 extracted | at least 55 dB | 85.173 | tt | met |
 | mean differential output with the inputs at rest, with integrator1 extracted | at least -1, at most 1 mV | 0.071982 | tt | met |
 
+The clock divider's rows were added after that run. These figures are from `signoff sim
+signoff/channel.toml divider_logic divider_flow` on 2026-12-25, the flow also run once more under
+`make -k -j2` as the test command runs it:
+
+| row | limit | value | status |
+|---|---|---|---|
+| misses of the divider's RTL against the testbench's model | at most 0 | 0 of 6883 checks | met |
+| misses of the divider's netlist of kit cells in the same testbench | at most 0 | 0 of 6883 checks | met |
+| cells or connections of the committed netlist that differ from the flow's routed netlist | at most 0 | 0 | met |
+| DRC and antenna violations of the divider after routing | at most 0 | 0 | met |
+| least setup or hold slack of the routed divider, slow and fast corner, 5 % derate | at least 0 ns | 0.158 ns (hold, fast) | met |
+
+The channel clocked by the divider's transistor netlist is not run yet (`signoff/pending`, clock divider
+notes).
+
 Outside CI, `make distortion` runs the transistor channel at tt with the THD case's tone: -93.3 dB, beside
 -114.3 dB from the model (error model notes, section THD from the transistors).
 
