@@ -13,7 +13,7 @@ read 0.63 ns rising and 0.22 ns falling, and the high and low halves differed by
 the register and the output buffer all switched within three steps of the solver, about 0.5 ns, where the
 single cells at 5 ps take about 0.1 ns for each buffer and 0.2 ns for the register.
 
-The check now runs at a largest step of 20 ps, over three periods of each setting to hold its run time. Its
+The check now runs at a largest step of 20 ps, over three periods at 256 kHz and two at 128 kHz. Its
 first run at 20 ps stopped at 15.627 us with "timestep too small" on the reset source's branch. There the
 edge of ``slow`` ended at the same time as a falling edge of the master clock, 2 ns after a whole number of
 master periods, and the reset's edge had been placed the same way. Both now change a quarter period after a
