@@ -48,10 +48,10 @@ xloadcp3 loadrightp loadp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloadcn1 loadrightn loadn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloadcn2 loadrightn loadn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloadcn3 loadrightn loadn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xloadgroundp loadrightp p1 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadgroundn loadrightn p1 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadtransferp loadrightp p2 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadtransfern loadrightn p2 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadgroundp loadrightp p1 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadgroundn loadrightn p1 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadtransferp loadrightp p2 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadtransfern loadrightn p2 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cloadp loadp vss 65f
 cloadn loadn vss 65f
 

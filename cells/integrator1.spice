@@ -19,16 +19,16 @@ xiso_inn iso_inn plate_inn vss sky130_fd_pr__res_high_po w=1.41 l=86
 
 * phase 2, left plates to vcm on one bootstrap
 xreset_gate vcm reset_gate p2 p2b vdd vss switch_boot_gate
-xreset_inp vcm reset_gate plate_inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the main device of switch_boot
-xreset_inn vcm reset_gate plate_inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
-xreset_fbn vcm reset_gate plate_fbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
-xreset_fbp vcm reset_gate plate_fbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
+xreset_inp vcm reset_gate plate_inp vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as the main device of switch_boot
+xreset_inn vcm reset_gate plate_inn vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same
+xreset_fbn vcm reset_gate plate_fbn vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same
+xreset_fbp vcm reset_gate plate_fbp vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same
 
 * right plates, to vcmi on p1e and to the summing nodes on p2e
-xground_n right_n p1e vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.83 kohm at ss_hot, 5 ns with 6 pF
-xground_p right_p p1e vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
-xtransfer_n right_n p2e sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
-xtransfer_p right_p p2e sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+xground_n right_n p1e vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.0 kohm at ss_hot, 6 ns with 6 pF
+xground_p right_p p1e vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+xtransfer_n right_n p2e sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+xtransfer_p right_p p2e sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
 
 * Cin, 3 units a side
 * typed out by: python3 cells/mim_units.py cin_n right_n plate_inp 3
@@ -150,14 +150,14 @@ xsense_n cmfb outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF
 xrefresh_p refresh_top_p refresh_p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF
 xrefresh_n refresh_top_n refresh_n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF
 xrefresh_gate vcm refresh_gate p1 p1b vdd vss switch_boot_gate
-xrefresh_vcm_p vcm refresh_gate refresh_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the main device of switch_boot
-xrefresh_vcm_n vcm refresh_gate refresh_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
+xrefresh_vcm_p vcm refresh_gate refresh_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as the main device of switch_boot
+xrefresh_vcm_n vcm refresh_gate refresh_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same
 xrefresh_out_p outp refresh_p p2 p2b vdd vss switch_boot
 xrefresh_out_n outn refresh_n p2 p2b vdd vss switch_boot
-xrefresh_ref_p refresh_top_p p1 cmref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 37 kohm at ss_cold near 0.7 V, 9 ns with 0.25 pF
-xrefresh_ref_n refresh_top_n p1 cmref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
-xrefresh_fb_p refresh_top_p p2 cmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
-xrefresh_fb_n refresh_top_n p2 cmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xrefresh_ref_p refresh_top_p p1 cmref vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 46 kohm at ss_cold near 0.7 V, 11 ns with 0.25 pF
+xrefresh_ref_n refresh_top_n p1 cmref vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xrefresh_fb_p refresh_top_p p2 cmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xrefresh_fb_n refresh_top_n p2 cmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
 
 .ends integrator1_network
 

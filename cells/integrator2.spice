@@ -12,16 +12,16 @@ xsample_outp outp plate_outp p2 p2b vdd vss switch_boot
 
 * phase 1, left plates and the CMFB refresh capacitors to vcm on one bootstrap
 xreset_gate vcm reset_gate p1 p1b vdd vss switch_boot_gate
-xreset_inp vcm reset_gate plate_inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the main device of switch_boot
-xreset_inn vcm reset_gate plate_inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
-xreset_outn vcm reset_gate plate_outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
-xreset_outp vcm reset_gate plate_outp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
+xreset_inp vcm reset_gate plate_inp vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as the main device of switch_boot
+xreset_inn vcm reset_gate plate_inn vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same
+xreset_outn vcm reset_gate plate_outn vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same
+xreset_outp vcm reset_gate plate_outp vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same
 
 * right plates, to vcmi on p2e and to the summing nodes on p1e
-xground_n right_n p2e vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in integrator1, 4 ns with 4 pF
-xground_p right_p p2e vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
-xtransfer_n right_n p1e sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
-xtransfer_p right_p p1e sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+xground_n right_n p2e vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in integrator1, 4 ns with 4 pF
+xground_p right_p p2e vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+xtransfer_n right_n p1e sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+xtransfer_p right_p p1e sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
 
 * Cc, 2 units a side
 * typed out by: python3 cells/mim_units.py cc_n right_n plate_inp 2
@@ -82,14 +82,14 @@ xsense_n cmfb outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF
 * CMFB refresh, vcm and cmref in phase 1, across the sense capacitors in phase 2
 xrefresh_p refresh_top_p refresh_p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF
 xrefresh_n refresh_top_n refresh_n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF
-xrefresh_vcm_p vcm reset_gate refresh_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
-xrefresh_vcm_n vcm reset_gate refresh_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
+xrefresh_vcm_p vcm reset_gate refresh_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same
+xrefresh_vcm_n vcm reset_gate refresh_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same
 xrefresh_out_p outp refresh_p p2 p2b vdd vss switch_boot
 xrefresh_out_n outn refresh_n p2 p2b vdd vss switch_boot
-xrefresh_ref_p refresh_top_p p1 cmref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 37 kohm at ss_cold near 0.7 V, 9 ns with 0.25 pF
-xrefresh_ref_n refresh_top_n p1 cmref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
-xrefresh_fb_p refresh_top_p p2 cmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
-xrefresh_fb_n refresh_top_n p2 cmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xrefresh_ref_p refresh_top_p p1 cmref vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 46 kohm at ss_cold near 0.7 V, 11 ns with 0.25 pF
+xrefresh_ref_n refresh_top_n p1 cmref vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xrefresh_fb_p refresh_top_p p2 cmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xrefresh_fb_n refresh_top_n p2 cmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
 
 * wire loads (estimates), with 2 percent of each MIM on its bottom-plate net
 cw_plate_inp plate_inp vss 45f

@@ -248,9 +248,9 @@ def draw_integrator1(layout):
 
     boot, boot_terms = switches.draw_switch_boot(layout)
     gate, gate_terms = switches.draw_switch_boot_gate(layout)
-    reset, reset_terms = switches.draw_nfet_switch(layout, 4, 0.15)
-    plate, plate_terms = switches.draw_nfet_switch(layout, 2, 0.15)
-    small, small_terms = switches.draw_nfet_switch(layout, 1, 0.15)
+    reset, reset_terms = switches.draw_nfet_switch(layout, 5, 0.18)
+    plate, plate_terms = switches.draw_nfet_switch(layout, 2, 0.18)
+    small, small_terms = switches.draw_nfet_switch(layout, 1, 0.18)
     resistor, resistor_terms = dv.res_high_po(layout, 86, segments=3)
     ota, ota_terms = ota_folded.draw_ota_folded(layout)
 

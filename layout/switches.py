@@ -63,12 +63,12 @@ def draw_switch_boot_gate(layout):
 
     # nfets, sources on the left
     nfets = [
-        ("n", 2, 0.15, 1, "stack", "phb", None),    # xoff
-        ("n", 2, 0.15, 1, "gate", "vdd", "stack"),  # xprotect
+        ("n", 2, 0.18, 1, "stack", "phb", None),    # xoff
+        ("n", 2, 0.18, 1, "gate", "vdd", "stack"),  # xprotect
         ("n", 0.42, 0.5, 1, "bot", "phb", None),    # xbottom
-        ("n", 1, 0.15, 1, "bot", "gate", "a"),      # xinput
-        ("n", 1, 0.15, 1, "pass", "ph", "bot"),     # xstart
-        ("n", 0.42, 0.15, 1, "pass", "gate", "bot"),  # xtrack
+        ("n", 1, 0.18, 1, "bot", "gate", "a"),      # xinput
+        ("n", 1, 0.18, 1, "pass", "ph", "bot"),     # xstart
+        ("n", 0.42, 0.18, 1, "pass", "gate", "bot"),  # xtrack
     ]
     n_pins, x, n_sources = row(cell, layout, nfets, 0.0)
     n_right = x - DEVICE_GAP
@@ -76,7 +76,7 @@ def draw_switch_boot_gate(layout):
     # pfets in the well on top
     pfets = [
         ("p", 1, 0.5, 1, "top", "gate", "vdd"),     # xcharge
-        ("p", 1, 0.15, 1, "gate", "pass", "top"),   # xtop, also tied to the ntap
+        ("p", 0.42, 0.35, 1, "gate", "pass", "top"),  # xtop, also tied to the ntap
         ("p", 0.42, 0.15, 1, "pass", "gate", None),  # xkeep
     ]
     p_left = x + WELL_GAP
@@ -136,7 +136,7 @@ def draw_switch_boot_gate(layout):
 
 
 def draw_switch_boot(layout):
-    """switch_boot: switch_boot_gate and its main nfet (w = 4, l = 0.15, two fingers of 2 um).
+    """switch_boot: switch_boot_gate and its main nfet (w = 5, l = 0.18, two fingers of 2.5 um).
 
     The main device sits left of the bootstrap, drain on a, gate on gate,
     source on b. Ports a, b, ph, phb, vdd and vss are met2 pads on the left
@@ -146,7 +146,7 @@ def draw_switch_boot(layout):
         return dv.cached(layout, "switch_boot")
     boot, boot_terms = draw_switch_boot_gate(layout)
     cell = layout.create_cell("switch_boot")
-    main, main_terms = dv.mos(layout, "n", 4, 0.15, 2)
+    main, main_terms = dv.mos(layout, "n", 5, 0.18, 2)
 
     # main device with its own ptap, left of the bootstrap
     main_x = PAD_LEFT + 0.6
