@@ -11,7 +11,9 @@ We made the runs cheaper in three ways, and each was checked against a run at tt
 
 - Each integrator hangs the main devices of its resets to vcm on shared bootstraps, so integrator1 has eight
   bootstraps in place of twelve and integrator2 seven (see the layout notes).
-- The response bench runs with trtol 15, which takes 40 % fewer time points.
+- The response bench ran with trtol 15, which took 40 % fewer time points. Once the phase edges were mended
+  (third round below) it read ff_cold's corner 19 Hz low, and the response and agreement benches now run
+  with trtol 10.
 - The response and ripple benches start their record at 0.4 ms in place of 0.5 ms and stop 0.1 ms sooner.
 
 Comparison at tt
@@ -347,7 +349,7 @@ avoids it on the lone device, but not in the channel.
 Nothing tried in the simulator's options removed the failures from the channel: abstol, vntol, reltol
 (up to 1e-2 on the lone device), gmin, rshunt, xmu from 0.2 to 0.45, gear, trtol from 1 to 30, maxord 1
 (backward Euler, three times the points) and a maximum step of 20 to 200 ns. The edges are the circuit's
-own, so the runs keep this cost, and ff_cold costs three to four times tt throughout.
+own, so the third round below changed the devices.
 
 Second round of changes
 -----------------------
@@ -392,6 +394,295 @@ rest for the channel. A run of ``.ci/run`` with the channel on every core and in
 runs on eight cores, 2026-12-24) took 35 to 50 % more CPU time a run than the same decks with eight at a
 time (the response bench at tt 392 against 262 cpu_s, at ff_cold 1341 against 972).
 
+Third round: the phase edges
+----------------------------
+
+Since no simulator option removed the failed Newton points, we changed the devices that cause them. Every
+nfet_01v8 of 0.15 um length in the channel and in the benches' next stage (the clock generator, the
+bootstraps, the integrators' switches and resets) is now 0.18 um long. The bootstrap's xtop, the pfet that
+joins the switch gate to the boosted top plate, is now 0.42 um by 0.35 um in place of 1 um by 0.15 um. The
+strong xtop closed a regenerative loop through xkeep that snapped the gate up in about 0.1 ns, while the
+weak one raises it over 4 to 5 ns at tt and 13 ns at ss_cold. That is still short against the phase of
+1.9 us, at whose end the settling rows are judged. The longer nfets lost on-resistance, so the former 4 um
+devices are 5 um wide (failure note on the switch on-resistance).
+
+``python3 -m sieve.edge_census DECK --from 400u --to 440u`` runs the response deck that ``signoff sim``
+writes, with its start-up file and the bench's trtol 15, and reads ngspice's counters over ten clock periods
+from 0.4 ms. The rows with one block changed took the deck of the circuit before and set that block's nfets
+to 0.18 um. All runs are schematic, 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Corner
+     - Accepted points
+     - Rejected points
+     - Points within 100 ns after a clock edge
+     - Shortest step
+     - Newton iterations a clock period
+   * - before
+     - tt
+     - 1225
+     - 275
+     - 79 %
+     - 74 ps
+     - 1086
+   * - before
+     - ff_cold
+     - 2131
+     - 571
+     - 89 %
+     - 1.2 ps
+     - 3968
+   * - clock generator's nfets at 0.18 um
+     - ff_cold
+     - 1839
+     - 493
+     - 87 %
+     - 1.0 ps
+     - 3167
+   * - bootstraps' nfets at 0.18 um
+     - ff_cold
+     - 1964
+     - 534
+     - 88 %
+     - 4.1 ps
+     - 3223
+   * - every nfet at 0.18 um
+     - tt
+     - 1285
+     - 274
+     - 80 %
+     - 21 ps
+     - 1261
+   * - every nfet at 0.18 um
+     - ff_cold
+     - 1246
+     - 337
+     - 81 %
+     - 16.5 ps
+     - 1208
+   * - every nfet at 0.18 um and the weak xtop (now)
+     - tt
+     - 1121
+     - 222
+     - 78 %
+     - 130 ps
+     - 683
+   * - every nfet at 0.18 um and the weak xtop (now)
+     - ff_cold
+     - 1170
+     - 306
+     - 79 %
+     - 36 ps
+     - 892
+
+No single node set ff_cold's cost. It was the drain of every 0.15 um nfet that switches with a full gate,
+first in the clock generator's input buffers and then in the bootstraps, the switches and the next stage's
+resets. With either block alone mended, ff_cold kept four fifths of its iterations, and only with all of them
+at 0.18 um did it fall to tt's level. At tt what was left came from the bootstraps' gates, and the weak xtop
+took 46 % of tt's iterations off. Stepping the tt deck point by point over 3.5 clock periods from 0.4 ms
+(``step`` with ``rusage traniter`` after each) found one failed point in 394, 41 ns after a falling clock
+edge. The remaining cost is that of the edges themselves: about 40 accepted points each, as the switches and
+the OTAs settle, at five Newton iterations a point.
+
+The figures of the rows moved as follows at tt and ff_cold (``signoff sim``, schematic, 2026-12-25; before is
+the circuit and benches of the clean-clone run of 3d069b4, with the response bench at trtol 15, and after is
+the new circuit with the response bench at trtol 10).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row figure
+     - Corner
+     - Before
+     - After
+     - Move
+     - Tenth of the margin
+   * - f3db_hz
+     - tt
+     - 3999.66
+     - 3996.30
+     - 3.4 Hz
+     - 11.6 Hz
+   * - f3db_hz
+     - ff_cold
+     - 3992.60
+     - 3993.85
+     - 1.3 Hz
+     - 11.3 Hz
+   * - gain_2k_db
+     - tt
+     - -0.2649
+     - -0.2705
+     - 0.0057 dB
+     - 0.020 dB
+   * - gain_2k_db
+     - ff_cold
+     - -0.2866
+     - -0.2845
+     - 0.0020 dB
+     - 0.018 dB
+   * - power_mw
+     - tt
+     - 0.45767
+     - 0.45737
+     - 0.0003 mW
+     - 0.044 mW
+   * - gap_ns (clocks)
+     - ff_cold
+     - 8.71
+     - 8.79
+     - 0.08 ns
+     - 0.37 ns
+   * - lead_ns (clocks)
+     - ff_cold
+     - 4.87
+     - 4.88
+     - 0.01 ns
+     - 0.29 ns
+   * - phase_us (clocks)
+     - ss_hot
+     - 1.92083
+     - 1.92072
+     - 0.0001 us
+     - 0.007 us
+   * - ron_max_ohm (boot)
+     - ss_hot
+     - 387.2
+     - 436.3
+     - 49 ohm
+     - 11 ohm
+   * - error_pct (settle)
+     - ff_cold
+     - 0.0292
+     - 0.0262
+     - 0.0030 %
+     - 0.0021 %
+   * - error_pct (settle)
+     - ff_cold, 125 C, 1.62 V
+     - 0.0332
+     - 0.0282
+     - 0.0050 %
+     - 0.0017 %
+   * - rejection_db (ripple)
+     - ff_cold
+     - 
+     - 180.6
+     - 
+     - 
+   * - worst rejection_db of the ten samples (ripple)
+     - tt
+     - 65.61 (sample 3)
+     - 65.43 (sample 10)
+     - 0.18 dB
+     - 1.06 dB
+
+The clock and response figures moved by less than a tenth of their margins. Three did not, and these are
+changes of the circuit, not of a bench. The switch's on-resistance rose with the longer channel and stays
+64 ohm inside its row. The worst settling residuals at ff_cold fell, because the mended edges leave less
+charge behind. A change of the step limit alone moved the residuals at tt by 0.004 % (tried and not used,
+below), so a move of this size is also within what the settle bench reads from one run to the next. The
+settle figures before are those of the clean-clone run of 3d069b4.
+
+The ten mismatch samples at tt (ripple bench unchanged, ``signoff sim --samples 10``, schematic, 2026-12-25)
+read as follows, against the clean-clone run of 2026-12-24 in the table of the ripple section above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - rejection_db before
+     - 65.76
+     - 66.66
+     - 65.61
+     - 90.99
+     - 75.54
+     - 70.61
+     - 74.63
+     - 75.57
+     - 74.32
+     - 66.93
+   * - rejection_db now
+     - 82.83
+     - 71.87
+     - 76.22
+     - 81.85
+     - 77.89
+     - 71.28
+     - 74.13
+     - 76.16
+     - 73.10
+     - 65.43
+   * - offset_mv now
+     - +0.484
+     - +2.581
+     - -1.128
+     - +4.773
+     - +0.155
+     - -0.129
+     - +4.895
+     - -1.953
+     - +2.803
+     - +1.321
+
+The offsets moved by 0.02 mV or less. The worst sample moved by 0.18 dB, but single samples moved by up to
+17 dB, and four of them (10, 6, 2 and 3) read 82.7, 70.1, 89.2 and 69.1 dB with reltol 2e-4 in place of
+1e-4 (ngspice on the sign-off's decks of those samples). The rejection of one mismatch sample is not settled
+at the bench's tolerance, so no cut of the ripple bench can be judged against a tenth of its margin, and the
+bench is unchanged.
+
+The response bench with trtol 15 read the new circuit's corner at ff_cold as 3976.15 Hz and its gain at
+2 kHz as -0.3102 dB, 19 Hz and 0.026 dB from a run with trtol 7, while at tt it stayed within 1 Hz. Both
+response and agreement benches now run with trtol 10 (``signoff sim``, schematic, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - trtol
+     - f3db_hz tt
+     - gain_2k_db tt
+     - cpu_s tt
+     - f3db_hz ff_cold
+     - gain_2k_db ff_cold
+     - cpu_s ff_cold
+   * - 7
+     - 3995.29
+     - -0.2730
+     - 335
+     - 3994.84
+     - -0.2816
+     - 364
+   * - 10
+     - 3996.30
+     - -0.2705
+     - 247
+     - 3993.85
+     - -0.2845
+     - 299
+   * - 15
+     - 
+     - 
+     - 
+     - 3976.15
+     - -0.3102
+     - 323
+
+The same run at tt with trtol 10 took 245 cpu_s alone on the machine and 247 cpu_s beside seven other runs.
+The agreement bench at trtol 10 read errors of 0.0082 and 0.0062 dB at 2 and 4 kHz at tt and 0.0035 and
+0.0045 dB at ff_cold, with 193 and 201 cpu_s for its transistor runs.
+
 Tried and not used
 ------------------
 
@@ -417,6 +708,16 @@ a clean-clone run of ``.ci/run`` is named.
   the old plan (Cc in a late hold of the second level) no longer falls there. The plan was put back.
 - The settle bench with a maximum step of 100 or 200 ns in place of 20 ns: no change in cost (460 to
   490 cpu_s), since reltol 1e-4 sets its steps.
+- The settle bench with a maximum step of 100 ns in place of 20 ns on the third round's circuit
+  (``signoff sim``, schematic, 2026-12-25). It cost 10 % less, and the worst residual moved from 0.0212 to
+  0.0172 % at tt and from 0.0262 to 0.0242 % at ff_cold, more than a tenth of the margin (0.0021 %), with
+  single nodes moving by up to 0.012 %. The residuals of the settle bench scatter by that much with the
+  step, so no shorter plan can be judged against a tenth of its margin either.
+- The ripple of the ten samples of the third round (their runs in the table above) read by a least-squares
+  fit of a 1 kHz sine and an offset over either half of the record, 128 samples, in place of the whole
+  record's DFT. The halves read 60.8 to 80.2 dB and 60.8 to 81.5 dB, and sample 1 read 65.2 and 60.8 dB
+  where the whole record reads 82.8 dB. The held output of a mismatch sample wanders by tens of microvolts
+  over a millisecond, which a half record does not average out, so the record stays at 1 ms.
 - The ripple bench at looser settings. Against 65.4 to 65.7 dB at the settings used, reltol 2e-4 read
   55.2 dB on sample 1 and 72.1 dB on sample 3, reltol 5e-4 read 51.2 and 59.4 dB, trtol 30 read 54.5 dB
   and chgtol 1e-12 read 67.7 dB on sample 3. Only reltol 5e-4 was cheaper (25 %).
