@@ -140,7 +140,9 @@ LVS and extraction of integrator1, and the channel with the extracted integrator
 benches, section CI time). By its CPU time the same work would take about two hours and ten minutes on two
 cores.
 
-`make sim` runs the response bench at tt and prints the gains. `make BENCH CORNER=ss_cold` runs one bench
+`make sim` runs the response bench at tt and prints the gains. `python3 -m sieve.edge_census DECK` counts the time
+steps and Newton iterations of a response deck that `signoff sim` wrote, over ten clock periods from 0.4 ms, and
+how many of the points fall just after a clock edge (simulation time notes, third round). `make BENCH CORNER=ss_cold` runs one bench
 at one corner, and `make optable` writes the operating-point tables in `doc/operating_points.rst`.
 `make layout-png` redraws `doc/integrator1_layout.png`. `make crossings`, which CI does not run, runs each
 block's shortest bench at the crossing corners and writes `doc/crossings.rst`. `make distortion`, also
