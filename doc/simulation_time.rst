@@ -488,8 +488,8 @@ edge. The remaining cost is that of the edges themselves: about 40 accepted poin
 the OTAs settle, at five Newton iterations a point.
 
 The figures of the rows moved as follows at tt and ff_cold (``signoff sim``, schematic, 2026-12-25; before is
-the circuit and benches of the clean-clone run of 3d069b4, with the response bench at trtol 15, and after is
-the new circuit with the response bench at trtol 10).
+the circuit and benches of commit 3d069b4, with the response bench at trtol 15, and after is the new circuit
+with the response bench at trtol 10).
 
 .. list-table::
    :header-rows: 1
@@ -568,10 +568,10 @@ the new circuit with the response bench at trtol 10).
      - 0.0017 %
    * - rejection_db (ripple)
      - ff_cold
-     - 
+     - 206.0
      - 180.6
-     - 
-     - 
+     - 25.4 dB
+     - 15.1 dB
    * - worst rejection_db of the ten samples (ripple)
      - tt
      - 65.61 (sample 3)
@@ -579,12 +579,12 @@ the new circuit with the response bench at trtol 10).
      - 0.18 dB
      - 1.06 dB
 
-The clock and response figures moved by less than a tenth of their margins. Three did not, and these are
-changes of the circuit, not of a bench. The switch's on-resistance rose with the longer channel and stays
+The clock and response figures moved by less than a tenth of their margins. Four did not, and these are
+changes of the circuit, not of a bench. Without mismatch the two halves are alike, and the ripple at ff_cold
+reads the simulator's floor before and after (0.55 and 18.6 pV at the output). The switch's on-resistance rose with the longer channel and stays
 64 ohm inside its row. The worst settling residuals at ff_cold fell, because the mended edges leave less
 charge behind. A change of the step limit alone moved the residuals at tt by 0.004 % (tried and not used,
-below), so a move of this size is also within what the settle bench reads from one run to the next. The
-settle figures before are those of the clean-clone run of 3d069b4.
+below), so a move of this size is also within what the settle bench reads from one run to the next.
 
 The ten mismatch samples at tt (ripple bench unchanged, ``signoff sim --samples 10``, schematic, 2026-12-25)
 read as follows, against the clean-clone run of 2026-12-24 in the table of the ripple section above.
@@ -672,9 +672,9 @@ response and agreement benches now run with trtol 10 (``signoff sim``, schematic
      - -0.2845
      - 299
    * - 15
-     - 
-     - 
-     - 
+     - 3996.2
+     - -0.2717
+     - 220
      - 3976.15
      - -0.3102
      - 323
