@@ -16,7 +16,7 @@ xtop gate pass top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.122 as=0.
 xinput bot gate a vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries only the plate parasitics
 xstart pass ph bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ must overpower xkeep at turn-on
 xtrack pass gate bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds pass at v(a) once the gate is up
-xkeep pass gate top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xkeep pass gate top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so that xstart wins at turn-on
 
 * gate pulldown, xprotect keeps drain-gate within VDD
 xprotect gate vdd stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turn-off within 0.5 ns
@@ -32,6 +32,10 @@ xoff stack phb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 p
 * iteration fail at most edges, and the switch has the whole phase to settle.
 * Every nfet here, as in the rest of the channel, is 0.18 um long: at 0.15 um
 * the kit's model stalls Newton at ff and -40 C (simulation time notes).
+
+* xkeep fights xstart until the slow gate is up. At 0.15 um it won that fight
+* on the drawn reset bootstrap of integrator1, whose gate carries four main
+* devices and their wiring, and the gate stayed at 0.3 V.
 
 .ends switch_boot_gate
 
