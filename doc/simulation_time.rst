@@ -404,7 +404,9 @@ joins the switch gate to the boosted top plate, is now 0.42 um by 0.35 um in pla
 strong xtop closed a regenerative loop through xkeep that snapped the gate up in about 0.1 ns, while the
 weak one raises it over 4 to 5 ns at tt and 13 ns at ss_cold. That is still short against the phase of
 1.9 us, at whose end the settling rows are judged. The longer nfets lost on-resistance, so the former 4 um
-devices are 5 um wide (failure note on the switch on-resistance).
+devices are 5 um wide (failure note on the switch on-resistance). With the slower gate, xkeep (the pfet that
+holds xtop off) won the fight against xstart at turn-on on the drawn reset bootstrap of integrator1, and it is
+now 0.5 um long in place of 0.15 um (failure note on the drawn reset bootstrap).
 
 ``python3 -m sieve.edge_census DECK --from 400u --to 440u`` runs the response deck that ``signoff sim``
 writes, with its start-up file and the bench's trtol 15, and reads ngspice's counters over ten clock periods
