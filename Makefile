@@ -7,11 +7,11 @@ PYTHON  ?= python3
 PYTHON_EXE ?= python3
 GDS     := build/gds/integrator1.gds
 CORES   := $(shell nproc)
-# Both sign-offs run side by side, one run a core: a quarter of the cores (at least one) for integrator1's
-# five extracted runs, the rest for the channel's 23 long ones. More runs than cores cost a quarter more
+# Both sign-offs run side by side, one run a core: an eighth of the cores (at least one) for integrator1's
+# five extracted runs, the rest for the channel's 27 long ones. More runs than cores cost a quarter more
 # CPU time a run.
-I1_CORES := $(shell n=$(CORES); echo $$(( n / 4 > 0 ? n / 4 : 1 )))
-CH_CORES := $(shell n=$(CORES); echo $$(( n - (n / 4 > 0 ? n / 4 : 1) > 0 ? n - (n / 4 > 0 ? n / 4 : 1) : 1 )))
+I1_CORES := $(shell n=$(CORES); echo $$(( n / 8 > 0 ? n / 8 : 1 )))
+CH_CORES := $(shell n=$(CORES); echo $$(( n - (n / 8 > 0 ? n / 8 : 1) > 0 ? n - (n / 8 > 0 ? n / 8 : 1) : 1 )))
 
 BENCHES := response prefilter ripple settle noise clocks boot startup \
            loop_prefilter loop_integrator1 loop_integrator2 headroom_miller headroom_folded model agreement

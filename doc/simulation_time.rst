@@ -465,20 +465,34 @@ to 0.18 um. All runs are schematic, 2026-12-25.
      - 81 %
      - 16.5 ps
      - 1208
-   * - every nfet at 0.18 um and the weak xtop (now)
+   * - every nfet at 0.18 um and the weak xtop
      - tt
      - 1121
      - 222
      - 78 %
      - 130 ps
      - 683
-   * - every nfet at 0.18 um and the weak xtop (now)
+   * - every nfet at 0.18 um and the weak xtop
      - ff_cold
      - 1170
      - 306
      - 79 %
      - 36 ps
      - 892
+   * - and xkeep at 0.5 um (now)
+     - tt
+     - 1138
+     - 241
+     - 78 %
+     - 111 ps
+     - 684
+   * - and xkeep at 0.5 um (now)
+     - ff_cold
+     - 1146
+     - 281
+     - 79 %
+     - 40 ps
+     - 800
 
 No single node set ff_cold's cost. It was the drain of every 0.15 um nfet that switches with a full gate,
 first in the clock generator's input buffers and then in the bootstraps, the switches and the next stage's
