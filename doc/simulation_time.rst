@@ -301,6 +301,25 @@ After the second round below, clean-clone runs of ``.ci/run`` (empty HOME, 8 cor
      - 282.6 min
      - the divider's testbench and flow at each corner (its flow rows failed at once on the test command's make
        flags, fixed after), the prefilter's 128 kHz point
+   * - 2026-12-25, commit 3d069b4
+     - about 54 min
+     - 321.5 min
+     - the last run before the third round
+   * - 2026-12-25, commit fb98bf4
+     - 2949 s
+     - 284.7 min
+     - third round with the keeper at 0.15 um; integrator1's extracted response failed (failure note on the drawn
+       reset bootstrap)
+   * - 2026-12-25, commit 08ce189
+     - 3156 s
+     - 344.8 min
+     - third round with the keeper at 0.5 um, integrator1 on one core and the channel on seven; two other runs
+       of about 6 min each shared the machine while its agreement runs ran; switch_settling failed at ff_cold
+       (failure note on settling with the longer keeper)
+   * - 2026-12-25, commit CI3_COMMIT
+     - CI3_WALL
+     - CI3_CPU
+     - third round as it stands: every nfet at 0.18 um, xtop and xkeep at their old sizes
 
 The ngspice runs of 8fbec9d add up to 232 CPU-min by their own cpu_s, and the agreement runs of 370123a
 add 18 CPU-min to that. Both aims are still missed, and
@@ -399,19 +418,24 @@ Third round: the phase edges
 
 Since no simulator option removed the failed Newton points, we changed the devices that cause them. Every
 nfet_01v8 of 0.15 um length in the channel and in the benches' next stage (the clock generator, the
-bootstraps, the integrators' switches and resets) is now 0.18 um long. The bootstrap's xtop, the pfet that
-joins the switch gate to the boosted top plate, is now 0.42 um by 0.35 um in place of 1 um by 0.15 um. The
-strong xtop closed a regenerative loop through xkeep that snapped the gate up in about 0.1 ns, while the
-weak one raises it over 4 to 5 ns at tt and 13 ns at ss_cold. That is still short against the phase of
-1.9 us, at whose end the settling rows are judged. The longer nfets lost on-resistance, so the former 4 um
-devices are 5 um wide (failure note on the switch on-resistance). With the slower gate, xkeep (the pfet that
-holds xtop off) won the fight against xstart at turn-on on the drawn reset bootstrap of integrator1, and it is
-now 0.5 um long in place of 0.15 um (failure note on the drawn reset bootstrap).
+bootstraps, the integrators' switches and resets) is now 0.18 um long. The longer nfets lost on-resistance,
+so the former 4 um devices are 5 um wide (failure note on the switch on-resistance). This change stays.
+
+A second change was tried and withdrawn. The bootstrap's xtop, the pfet that joins the switch gate to the
+boosted top plate, closes a regenerative loop through xkeep that snaps the gate up in about 0.1 ns, and a
+weak xtop (0.42 um by 0.35 um in place of 1 um by 0.15 um) raised it over 4 to 5 ns at tt and up to 13 ns
+at ss_cold, in runs of a lone bootstrap with six main devices on its gate. It took a third of tt's
+iterations off. But with the slower gate, xkeep won the fight against xstart at turn-on on the drawn reset
+bootstrap of integrator1 (failure note on the drawn reset bootstrap), and with xkeep lengthened to 0.5 um to
+mend that, switch_settling at ff_cold read 0.0506 % against its 0.05 % (failure note on settling with the
+longer keeper). A robust turn-on is worth more than a third of tt's run time, so xtop and xkeep are back at
+1 um by 0.15 um and 0.42 um by 0.15 um.
 
 ``python3 -m sieve.edge_census DECK --from 400u --to 440u`` runs the response deck that ``signoff sim``
 writes, with its start-up file and the bench's trtol 15, and reads ngspice's counters over ten clock periods
 from 0.4 ms. The rows with one block changed took the deck of the circuit before and set that block's nfets
-to 0.18 um. All runs are schematic, 2026-12-25.
+to 0.18 um. The rows with every nfet at 0.18 um have the 5 um switches, and the two rows of one block keep
+4 um. All runs are schematic, 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -451,14 +475,14 @@ to 0.18 um. All runs are schematic, 2026-12-25.
      - 88 %
      - 4.1 ps
      - 3223
-   * - every nfet at 0.18 um
+   * - every nfet at 0.18 um (now)
      - tt
      - 1285
      - 274
      - 80 %
      - 21 ps
      - 1261
-   * - every nfet at 0.18 um
+   * - every nfet at 0.18 um (now)
      - ff_cold
      - 1246
      - 337
@@ -479,14 +503,14 @@ to 0.18 um. All runs are schematic, 2026-12-25.
      - 79 %
      - 36 ps
      - 892
-   * - and xkeep at 0.5 um (now)
+   * - and xkeep at 0.5 um
      - tt
      - 1138
      - 241
      - 78 %
      - 111 ps
      - 684
-   * - and xkeep at 0.5 um (now)
+   * - and xkeep at 0.5 um
      - ff_cold
      - 1146
      - 281
@@ -497,11 +521,12 @@ to 0.18 um. All runs are schematic, 2026-12-25.
 No single node set ff_cold's cost. It was the drain of every 0.15 um nfet that switches with a full gate,
 first in the clock generator's input buffers and then in the bootstraps, the switches and the next stage's
 resets. With either block alone mended, ff_cold kept four fifths of its iterations, and only with all of them
-at 0.18 um did it fall to tt's level. At tt what was left came from the bootstraps' gates, and the weak xtop
-took 46 % of tt's iterations off. Stepping the tt deck point by point over 3.5 clock periods from 0.4 ms
-(``step`` with ``rusage traniter`` after each) found one failed point in 394, 41 ns after a falling clock
-edge. The remaining cost is that of the edges themselves: about 40 accepted points each, as the switches and
-the OTAs settle, at five Newton iterations a point.
+at 0.18 um did it fall to tt's level, 1208 against 3968 iterations a clock period. At tt the longer nfets
+cost 16 % more (1261 against 1086), and most of what is left there comes from the bootstraps' regenerative
+turn-on, which the withdrawn weak xtop took off. With the weak xtop, stepping the tt deck point by point over
+3.5 clock periods from 0.4 ms (``step`` with ``rusage traniter`` after each) found one failed point in 394,
+41 ns after a falling clock edge, so there the cost is that of the edges themselves: about 40 accepted points
+each, as the switches and the OTAs settle, at five Newton iterations a point.
 
 The figures of the rows moved as follows at tt and ff_cold (``signoff sim``, schematic, 2026-12-25; before is
 the circuit and benches of commit 3d069b4, with the response bench at trtol 15, and after is the new circuit
@@ -659,9 +684,9 @@ The offsets moved by 0.02 mV or less. The worst sample moved by 0.18 dB, but sin
 at the bench's tolerance, so no cut of the ripple bench can be judged against a tenth of its margin, and the
 bench is unchanged.
 
-The response bench with trtol 15 read the new circuit's corner at ff_cold as 3976.15 Hz and its gain at
-2 kHz as -0.3102 dB, 19 Hz and 0.026 dB from a run with trtol 7, while at tt it stayed within 1 Hz. Both
-response and agreement benches now run with trtol 10 (``signoff sim``, schematic, 2026-12-25):
+The response bench with trtol 15 read the circuit with the weak xtop at ff_cold as 3976.15 Hz and
+-0.3102 dB at 2 kHz, 19 Hz and 0.026 dB from a run with trtol 7, while at tt it stayed within 1 Hz. Both
+response and agreement benches now run with trtol 10 (``signoff sim``, schematic, 2026-12-25, weak xtop):
 
 .. list-table::
    :header-rows: 1
@@ -697,7 +722,70 @@ response and agreement benches now run with trtol 10 (``signoff sim``, schematic
 
 The same run at tt with trtol 10 took 245 cpu_s alone on the machine and 247 cpu_s beside seven other runs.
 The agreement bench at trtol 10 read errors of 0.0082 and 0.0062 dB at 2 and 4 kHz at tt and 0.0035 and
-0.0045 dB at ff_cold, with 193 and 201 cpu_s for its transistor runs.
+0.0045 dB at ff_cold, with 193 and 201 cpu_s for its transistor runs. On the circuit as it now stands
+(every nfet at 0.18 um, xtop and xkeep as before) trtol 10 read 3996.3 Hz and -0.2712 dB at tt and 3993.2 Hz and
+-0.2856 dB at ff_cold, and trtol 7 read 3994.6 Hz and -0.2726 dB, and 3995.3 Hz and -0.2816 dB, all within
+a tenth of their margins.
+
+The clean-clone runs of ``.ci/run`` before and after the third round spent their CPU time as follows (each
+ngspice's own cpu_s, summed by bench, in minutes, and single runs in seconds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - 3d069b4 (before)
+     - fb98bf4
+     - 08ce189 (now)
+   * - ripple, 14 schematic runs and one extracted
+     - 153 min
+     - 132.9 min
+     - 171.6 min
+   * - settle, five runs
+     - 57 min
+     - 65.9 min
+     - 73.2 min
+   * - response, four schematic runs and four extracted
+     - 67 min
+     - 48.9 min
+     - 61.4 min
+   * - agreement, four transistor runs
+     - 24 min
+     - 12.7 min
+     - 25.4 min
+   * - response at tt and ff_cold, schematic
+     - 294 and 1171 s
+     - 296 and 396 s
+     - 348 and 480 s
+   * - ripple at tt and ff_cold, schematic
+     - 519 and 1182 s
+     - 598 and 546 s
+     - 596 and 717 s
+   * - response at tt and ff_cold, integrator1 extracted
+     - 304 and 1127 s
+     - 428 and 384 s (failed, see above)
+     - 410 and 667 s
+   * - agreement at tt and ff_cold
+     - 209 and 750 s
+     - 186 and 187 s
+     - 380 and 354 s
+
+ff_cold no longer costs three to four times tt. Its runs now cost 0.9 to 1.6 times tt's, and the response
+bench's runs fell by a quarter in the first run after the change. The sums did not fall as far, and the second
+run read more than the first for the same work, because the machine's speed moved between the runs. The
+response deck of fb98bf4 at tt took 245 cpu_s alone on the machine at 15:00 and 352 cpu_s at 16:55 beside
+nine other runs, while the same deck with the longer keeper took 2 % more Newton iterations (293,577 against
+287,553) in the same conditions. The ripple samples of 08ce189 cost 591 to 653 cpu_s in its first half
+hour and 755 to 849 cpu_s later. The CPU time of one clean-clone run is therefore a loose measure, at about
+20 %, of what a change saves.
+
+The reltol 1e-4 benches, ripple and settle with 20 runs, now take two thirds of the time. Their steps are
+set by the settling after each edge itself rather than by failed points. The ripple deck at tt over ten
+periods from 0.4 ms (census as above, reltol 1e-4) took 2186 accepted and 799 rejected points, 89 % of them
+within 100 ns after an edge, at 7.1 iterations a point. Their figures also move with the step by more than
+a tenth of their margins (ripple samples above, settle step limit below), so neither bench could be cut with a
+comparison that shows the cut harmless. CI therefore still misses its aim of 200 CPU-min, and the row stays in
+signoff/pending.
 
 Tried and not used
 ------------------

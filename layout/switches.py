@@ -76,8 +76,8 @@ def draw_switch_boot_gate(layout):
     # pfets in the well on top
     pfets = [
         ("p", 1, 0.5, 1, "top", "gate", "vdd"),     # xcharge
-        ("p", 0.42, 0.35, 1, "gate", "pass", "top"),  # xtop, also tied to the ntap
-        ("p", 0.42, 0.5, 1, "pass", "gate", None),  # xkeep
+        ("p", 1, 0.15, 1, "gate", "pass", "top"),  # xtop, also tied to the ntap
+        ("p", 0.42, 0.15, 1, "pass", "gate", None),  # xkeep
     ]
     p_left = x + WELL_GAP
     p_pins, x, p_sources = row(cell, layout, pfets, p_left)

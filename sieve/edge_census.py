@@ -28,8 +28,15 @@ def spice_number(text):
 
 
 def census_deck(deck_text, start, stop, trace):
-    """The deck's circuit and options, stopped at the window's start to read the counters."""
-    head = deck_text.split("\n.control", 1)[0]
+    """The deck's circuit and options, stopped at the window's start to read the counters.
+
+    The lines after the control block stay, because the sign-off sets the corner's supply there."""
+    head, rest = deck_text.split("\n.control", 1)
+    if ".endc" not in rest:
+        raise SystemExit("error: the deck's control block has no .endc")
+    tail = rest.split(".endc", 1)[1].replace("\n.end\n", "\n").rstrip()
+    if tail.endswith(".end"):
+        tail = tail[:-4]
     return f"""{head}
 .control
 set num_threads=1
@@ -44,6 +51,7 @@ rusage all
 set wr_singlescale
 wrdata {trace} v(xdut.p1)
 .endc
+{tail}
 .end
 """
 

@@ -31,3 +31,11 @@ def test_two_reports_are_needed():
     assert blocks[1]["Transient iterations"] - blocks[0]["Transient iterations"] == 20
     with pytest.raises(SystemExit):
         edge_census.read_counters(report)
+
+
+def test_the_corner_supply_after_the_control_block_stays():
+    deck = "* t\nr1 a 0 1\n.control\ntran 1n 1u\n.endc\n.param vdd=1.98\n.end\n"
+    written = edge_census.census_deck(deck, 1e-7, 2e-7, "trace.dat")
+    assert written.index(".param vdd=1.98") > written.index(".endc")
+    assert written.rstrip().endswith(".end")
+    assert [line for line in written.splitlines() if line.strip() == ".end"] == [".end"]

@@ -13,7 +13,11 @@ pass back to the top plate. The weak xtop raises the gate slowly, so xkeep fough
 reset bootstrap, with four main devices and their wiring on its gate, it won. The schematic of the same
 bootstrap, with less load on the gate, still turned on.
 
-xkeep is now 0.42 um by 0.5 um in place of 0.15 um. While the switch is off it holds pass at the top plate
-against leakage alone. In the same extracted decks, run to 160 us with only this change, the reset bootstrap
-turned on at tt (gate at 2.18 V), and the reset, refresh and a sampling bootstrap at ss_cold and ff_cold. A
-strong xtop (1 um by 0.15 um) with the old xkeep also turned on at tt.
+xkeep was first lengthened to 0.5 um. In the extracted deck at tt, run to 160 us with only that change, the
+reset bootstrap turned on (gate at 2.18 V), and so did it with a strong xtop (1 um by 0.15 um) and the old
+xkeep. The next clean-clone run (commit 08ce189) met integrator1's extracted corner at every corner (3986.8
+to 3997.8 Hz), but switch_settling failed at ff_cold (failure note on settling with the longer keeper).
+xtop and xkeep are now back at 1 um by 0.15 um and 0.42 um by 0.15 um, as before the weak xtop, with every
+nfet at 0.18 um. In the extracted deck at ss_cold (1.62 V), run to 160 us, the reset, refresh and a sampling
+bootstrap of integrator1 turned on in every period looked at, and ``signoff sim`` of the extracted response
+read 3998.0, 3968.5 and 3995.3 Hz at tt, ss_cold and ff_cold (2026-12-25).

@@ -9,5 +9,7 @@ both settings agreed within 1 Hz. The mended edges leave the simulator fewer and
 clock edge, where the failed points had held the step short, and with trtol 15 the truncation error of those
 steps reaches the held output. That cause was not traced further than the step census of the notes.
 
-The response and agreement benches now run with trtol 10, which reads within 1.0 Hz and 0.003 dB of
-trtol 7 at tt and ff_cold and costs 247 and 299 cpu_s there, against 335 and 364 with trtol 7.
+The response and agreement benches now run with trtol 10, which read within 1.0 Hz and 0.003 dB of
+trtol 7 at tt and ff_cold and cost 247 and 299 cpu_s there, against 335 and 364 with trtol 7. The weak top
+device was later withdrawn, and on the circuit as it now stands trtol 10 reads within 2.1 Hz and 0.004 dB of
+trtol 7 at tt and ff_cold (``signoff sim``, schematic, 2026-12-25).
