@@ -170,8 +170,8 @@ because the model takes the prefilter and the switches as linear. The model's SN
 .. image:: datasheet_ripple_seeds.png
 
 Supply ripple rejection over the ten mismatch samples at tt. Without mismatch the two halves cancel the
-ripple to 115 dB or better, so the rejection is set by capacitor and transistor mismatch. Every sample meets
-55 dB, and four of them miss the stretch goal of 70 dB.
+ripple to 90 dB or better, so the rejection is set by capacitor and transistor mismatch. Every sample meets
+55 dB, and one of them misses the stretch goal of 70 dB.
 
 .. image:: integrator1_layout.png
 
@@ -242,7 +242,7 @@ transistor netlist has not been simulated to a result yet, so its figures with t
 Area and power
 --------------
 
-integrator1 is drawn and measures 227,383 um2, with 57,000 um2 of MIM capacitors in it. The other blocks are
+integrator1 is drawn and measures 227,523 um2, with 57,000 um2 of MIM capacitors in it. The other blocks are
 not drawn yet. Their netlists hold about 99,000 um2 of MIM (prefilter 61,000, integrator2 27,000, bias
 11,000) and 30,000 um2 of high_po resistor body in the prefilter. Packed as densely as integrator1, that is
 an estimate of about 0.65 mm2 for the whole channel.

@@ -40,7 +40,7 @@ series.
 Figures
 -------
 
-The figures below come from one clean-clone run of ``.ci/run`` on 2026-12-24 (commit a42e8b6), which ran
+The figures below come from one clean-clone run of ``.ci/run`` on 2026-12-25 (commit 6c2c612), which ran
 ``signoff run signoff/integrator1.toml`` (extracted, C only) and ``signoff run signoff/channel.toml``
 (schematic) side by side. integrator1's runs simulate Magic's netlist with the fingers of each transistor
 joined as the schematic draws them (``layout/merge_fingers.py``). Every wiring capacitance is kept.
@@ -51,16 +51,17 @@ joined as the schematic draws them (``layout/merge_fingers.py``). Every wiring c
    * - Figure
      - Value
    * - Area (integrator1.area_um2)
-     - 227,383 um2
+     - 227,523 um2
    * - Extracted wiring capacitance (integrator1.wiring_fF)
-     - 13,862 fF
+     - 13,864 fF
    * - Ripple rejection at tt, extracted
-     - 85.2 dB (at least 55)
+     - 84.0 dB (at least 55)
    * - Output offset at tt, extracted
      - +0.072 mV (within +-1 mV)
 
-In the extracted netlist of that run, most of the wiring capacitance is the plates' own wiring, about 43 fF
-on every unit MIM. Every unit gets the same, so CI1/Cin stays at 14.41 against 14.42 designed, and the corner moves by a few hertz only:
+In the extracted netlist of the run of 2026-12-24 (commit a42e8b6), whose capacitor array is unchanged since, most of the wiring capacitance is the plates' own wiring, about 43 fF
+on every unit MIM. Every unit gets the same, so CI1/Cin stays at 14.41 against 14.42 designed. The corner of
+the run above, schematic against extracted:
 
 .. list-table::
    :header-rows: 1
@@ -71,25 +72,25 @@ on every unit MIM. Every unit gets the same, so CI1/Cin stays at 14.41 against 1
      - gain_2k_db, schematic
      - gain_2k_db, extracted
    * - tt
-     - 3999.66
-     - 3999.40
-     - -0.2649
-     - -0.2675
+     - 3996.34
+     - 3997.96
+     - -0.2712
+     - -0.2694
    * - ss_cold
-     - 3987.55
-     - 3990.14
-     - -0.2733
-     - -0.2695
+     - 3986.54
+     - 3968.49
+     - -0.2757
+     - -0.2369
    * - ss_hot
-     - 3985.66
-     - 3986.70
-     - -0.2665
-     - -0.2643
+     - 3985.99
+     - 3986.80
+     - -0.2641
+     - -0.2632
    * - ff_cold
-     - 3992.63
-     - 3994.66
-     - -0.2866
-     - -0.2839
+     - 3993.16
+     - 3995.31
+     - -0.2856
+     - -0.2825
 
 The limit on both is 3880 to 4120 Hz.
 

@@ -316,9 +316,9 @@ After the second round below, clean-clone runs of ``.ci/run`` (empty HOME, 8 cor
      - third round with the keeper at 0.5 um, integrator1 on one core and the channel on seven; two other runs
        of about 6 min each shared the machine while its agreement runs ran; switch_settling failed at ff_cold
        (failure note on settling with the longer keeper)
-   * - 2026-12-25, commit CI3_COMMIT
-     - CI3_WALL
-     - CI3_CPU
+   * - 2026-12-25, commit 6c2c612
+     - 3068
+     - 357.1
      - third round as it stands: every nfet at 0.18 um, xtop and xkeep at their old sizes
 
 The ngspice runs of 8fbec9d add up to 232 CPU-min by their own cpu_s, and the agreement runs of 370123a
@@ -435,7 +435,9 @@ longer keeper). A robust turn-on is worth more than a third of tt's run time, so
 writes, with its start-up file and the bench's trtol 15, and reads ngspice's counters over ten clock periods
 from 0.4 ms. The rows with one block changed took the deck of the circuit before and set that block's nfets
 to 0.18 um. The rows with every nfet at 0.18 um have the 5 um switches, and the two rows of one block keep
-4 um. All runs are schematic, 2026-12-25.
+4 um. The census then dropped the lines that the sign-off writes after the control block, among them the
+corner's supply, so its ff_cold rows ran with the ff models at -40 C but at 1.8 V in place of 1.98 V. It
+keeps those lines now, and the rows were not run again. All runs are schematic, 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -528,9 +530,9 @@ turn-on, which the withdrawn weak xtop took off. With the weak xtop, stepping th
 41 ns after a falling clock edge, so there the cost is that of the edges themselves: about 40 accepted points
 each, as the switches and the OTAs settle, at five Newton iterations a point.
 
-The figures of the rows moved as follows at tt and ff_cold (``signoff sim``, schematic, 2026-12-25; before is
-the circuit and benches of commit 3d069b4, with the response bench at trtol 15, and after is the new circuit
-with the response bench at trtol 10).
+The figures of the rows moved as follows at tt and ff_cold (schematic; before is ``signoff sim`` of the
+circuit and benches of commit 3d069b4 on 2026-12-25, with the response bench at trtol 15, and after is the
+clean-clone run of commit 6c2c612, with the response bench at trtol 10).
 
 .. list-table::
    :header-rows: 1
@@ -544,33 +546,33 @@ with the response bench at trtol 10).
    * - f3db_hz
      - tt
      - 3999.66
-     - 3996.30
-     - 3.4 Hz
-     - 11.6 Hz
+     - 3996.34
+     - 3.3 Hz
+     - 12.0 Hz
    * - f3db_hz
      - ff_cold
      - 3992.60
-     - 3993.85
-     - 1.3 Hz
+     - 3993.16
+     - 0.6 Hz
      - 11.3 Hz
    * - gain_2k_db
      - tt
      - -0.2649
-     - -0.2705
-     - 0.0057 dB
-     - 0.020 dB
+     - -0.2712
+     - 0.0063 dB
+     - 0.0199 dB
    * - gain_2k_db
      - ff_cold
      - -0.2866
-     - -0.2845
-     - 0.0020 dB
-     - 0.018 dB
+     - -0.2856
+     - 0.0010 dB
+     - 0.0177 dB
    * - power_mw
      - tt
      - 0.45767
-     - 0.45737
-     - 0.0003 mW
-     - 0.044 mW
+     - 0.45777
+     - 0.0001 mW
+     - 0.0442 mW
    * - gap_ns (clocks)
      - ff_cold
      - 8.71
@@ -588,46 +590,48 @@ with the response bench at trtol 10).
      - 1.92083
      - 1.92072
      - 0.0001 us
-     - 0.007 us
+     - 0.0071 us
    * - ron_max_ohm (boot)
      - ss_hot
      - 387.2
-     - 436.3
-     - 49 ohm
+     - 406.2
+     - 19 ohm
      - 11 ohm
    * - error_pct (settle)
      - ff_cold
      - 0.0292
-     - 0.0262
-     - 0.0030 %
+     - 0.0343
+     - 0.0051 %
      - 0.0021 %
    * - error_pct (settle)
      - ff_cold, 125 C, 1.62 V
      - 0.0332
-     - 0.0282
-     - 0.0050 %
+     - 0.0178
+     - 0.0154 %
      - 0.0017 %
    * - rejection_db (ripple)
      - ff_cold
      - 206.0
-     - 180.6
-     - 25.4 dB
+     - 90.6
+     - 115.4 dB
      - 15.1 dB
    * - worst rejection_db of the ten samples (ripple)
      - tt
      - 65.61 (sample 3)
-     - 65.43 (sample 10)
-     - 0.18 dB
+     - 65.28 (sample 10)
+     - 0.33 dB
      - 1.06 dB
 
-The clock and response figures moved by less than a tenth of their margins. Four did not, and these are
-changes of the circuit, not of a bench. Without mismatch the two halves are alike, and the ripple at ff_cold
-reads the simulator's floor before and after (0.55 and 18.6 pV at the output). The switch's on-resistance rose with the longer channel and stays
-64 ohm inside its row. The worst settling residuals at ff_cold fell, because the mended edges leave less
-charge behind. A change of the step limit alone moved the residuals at tt by 0.004 % (tried and not used,
-below), so a move of this size is also within what the settle bench reads from one run to the next.
+The clock and response figures and the worst mismatch sample moved by less than a tenth of their margins.
+Four did not, and these are changes of the circuit, not of a bench. The switch's on-resistance rose with
+the longer channel and stays 94 ohm inside its row. The worst settling residual at ff_cold rose from 0.0292
+to 0.0343 % and the one at 125 C and 1.62 V fell from 0.0332 to 0.0178 %. A change of the step limit alone
+moved the residuals at tt by 0.004 % (tried and not used, below), so moves of this size are partly what the
+settle bench reads from one run to the next. The nominal ripple at ff_cold, where the two halves are alike
+and only the simulator's errors are left, read 90.6 dB against 206.0 dB before. That figure is a symmetry
+check, not a rejection, and it was not followed further; it stays 35.6 dB inside its row.
 
-The ten mismatch samples at tt (ripple bench unchanged, ``signoff sim --samples 10``, schematic, 2026-12-25)
+The ten mismatch samples at tt (ripple bench unchanged, schematic, the clean-clone run of commit 6c2c612)
 read as follows, against the clean-clone run of 2026-12-24 in the table of the ripple section above.
 
 .. list-table::
@@ -656,31 +660,31 @@ read as follows, against the clean-clone run of 2026-12-24 in the table of the r
      - 74.32
      - 66.93
    * - rejection_db now
-     - 82.83
-     - 71.87
-     - 76.22
-     - 81.85
-     - 77.89
-     - 71.28
-     - 74.13
-     - 76.16
-     - 73.10
-     - 65.43
+     - 81.77
+     - 71.19
+     - 76.59
+     - 78.79
+     - 79.83
+     - 71.31
+     - 75.02
+     - 75.97
+     - 72.38
+     - 65.28
    * - offset_mv now
-     - +0.484
-     - +2.581
-     - -1.128
-     - +4.773
-     - +0.155
-     - -0.129
-     - +4.895
+     - +0.483
+     - +2.579
+     - -1.126
+     - +4.771
+     - +0.154
+     - -0.127
+     - +4.893
      - -1.953
-     - +2.803
-     - +1.321
+     - +2.801
+     - +1.325
 
 The offsets moved by 0.02 mV or less. The worst sample moved by 0.18 dB, but single samples moved by up to
 17 dB, and four of them (10, 6, 2 and 3) read 82.7, 70.1, 89.2 and 69.1 dB with reltol 2e-4 in place of
-1e-4 (ngspice on the sign-off's decks of those samples). The rejection of one mismatch sample is not settled
+1e-4 (ngspice on the sign-off's decks of those samples, on the circuit with the weak xtop). The rejection of one mismatch sample is not settled
 at the bench's tolerance, so no cut of the ripple bench can be judged against a tenth of its margin, and the
 bench is unchanged.
 
@@ -736,52 +740,63 @@ ngspice's own cpu_s, summed by bench, in minutes, and single runs in seconds).
    * - Bench
      - 3d069b4 (before)
      - fb98bf4
-     - 08ce189 (now)
+     - 08ce189
+     - 6c2c612 (now)
    * - ripple, 14 schematic runs and one extracted
      - 153 min
      - 132.9 min
      - 171.6 min
+     - 190.7 min
    * - settle, five runs
      - 57 min
      - 65.9 min
      - 73.2 min
+     - 52.6 min
    * - response, four schematic runs and four extracted
      - 67 min
      - 48.9 min
      - 61.4 min
+     - 72.5 min
    * - agreement, four transistor runs
      - 24 min
      - 12.7 min
      - 25.4 min
+     - 20.0 min
    * - response at tt and ff_cold, schematic
      - 294 and 1171 s
      - 296 and 396 s
      - 348 and 480 s
+     - 556 and 550 s
    * - ripple at tt and ff_cold, schematic
      - 519 and 1182 s
      - 598 and 546 s
      - 596 and 717 s
+     - 795 and 716 s
    * - response at tt and ff_cold, integrator1 extracted
      - 304 and 1127 s
      - 428 and 384 s (failed, see above)
      - 410 and 667 s
+     - 477 and 526 s
    * - agreement at tt and ff_cold
      - 209 and 750 s
      - 186 and 187 s
      - 380 and 354 s
+     - 277 and 323 s
 
-ff_cold no longer costs three to four times tt. Its runs now cost 0.9 to 1.6 times tt's, and the response
-bench's runs fell by a quarter in the first run after the change. The sums did not fall as far, and the second
-run read more than the first for the same work, because the machine's speed moved between the runs. The
-response deck of fb98bf4 at tt took 245 cpu_s alone on the machine at 15:00 and 352 cpu_s at 16:55 beside
-nine other runs, while the same deck with the longer keeper took 2 % more Newton iterations (293,577 against
-287,553) in the same conditions. The ripple samples of 08ce189 cost 591 to 653 cpu_s in its first half
-hour and 755 to 849 cpu_s later. The CPU time of one clean-clone run is therefore a loose measure, at about
-20 %, of what a change saves.
+ff_cold no longer costs three to four times tt, and its runs now cost about what tt's do. The sums did not
+fall with it. In the run as it stands every tt, ss_cold and ss_hot run cost more than before, for three
+reasons. The longer nfets with the strong xtop take 16 % more Newton iterations at tt (census above), trtol
+10 takes about 12 % more time than trtol 15 (247 against 220 cpu_s for the response deck at tt with the weak
+xtop), and the machine's speed moved between runs. The response deck of fb98bf4 at tt took 245 cpu_s alone
+on the machine at 15:00 and 352 cpu_s at 16:55 beside nine other runs, while the same deck with the longer
+keeper took 2 % more Newton iterations (293,577 against 287,553) in the same conditions. The ripple samples
+of 08ce189 cost 591 to 653 cpu_s in its first half hour and 755 to 849 cpu_s later. The CPU time of one
+clean-clone run is therefore a loose measure, at 20 to 30 %, of what a change saves. The run as it stands added up to 357.1
+CPU-min, 11 % more than the run of 3d069b4, and 335.8 CPU-min of it in its ngspice runs.
 
 The reltol 1e-4 benches, ripple and settle with 20 runs, now take two thirds of the time. Their steps are
 set by the settling after each edge itself rather than by failed points. The ripple deck at tt over ten
-periods from 0.4 ms (census as above, reltol 1e-4) took 2186 accepted and 799 rejected points, 89 % of them
+periods from 0.4 ms (census as above, reltol 1e-4, with the weak xtop) took 2186 accepted and 799 rejected points, 89 % of them
 within 100 ns after an edge, at 7.1 iterations a point. Their figures also move with the step by more than
 a tenth of their margins (ripple samples above, settle step limit below), so neither bench could be cut with a
 comparison that shows the cut harmless. CI therefore still misses its aim of 200 CPU-min, and the row stays in

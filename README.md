@@ -48,55 +48,55 @@ stage samples it in phase 2 from the `sample` port.
 
 ## Results
 
-The table is the sign-off's own, from one clean-clone run of `.ci/run` on 2026-12-25 (commit 370123a): the
+The table is the sign-off's own, from one clean-clone run of `.ci/run` on 2026-12-25 (commit 6c2c612): the
 channel rows on the schematic (`signoff/channel.toml`), THD and the agreement rows from the error model with
 its parameters from block runs at each corner, and the last three rows with integrator1 extracted from its
 layout (`signoff/integrator1.toml`, which also passed DRC, LVS and its layout fault). "Worst" is over the four
 corners, or over the ten mismatch samples where the row says so. Both configurations ended in SIGNOFF PASS;
 the two stretch rows that were missed gate nothing and stand in `signoff/pending`. integrator1 measures
-227,383 um2 with 13,862 fF of extracted wiring, and the layout notes compare the corner, schematic against
+227,523 um2 with 13,864 fF of extracted wiring, and the layout notes compare the corner, schematic against
 extracted, at every corner. The datasheet (`doc/datasheet.rst`) gives minimum, typical and maximum of each
 figure, and the error model notes the model's figures beside the transistors'.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| -3 dB corner of the transistor channel, 4 kHz within 3 percent | at least 3880, at most 4120 Hz | 3985.7 | ss_hot | met on the schematic |
-| gain at 2 kHz of the transistor channel, design -0.264 dB within 0.2 dB | at least -0.464, at most -0.064 dB | -0.26486 | tt | met on the schematic |
-| gain at 2 kHz of the transistor channel, design -0.264 dB within 0.2 dB | at least -0.464, at most -0.064 dB | -0.28656 | ff_cold | met on the schematic |
-| transistor prefilter, loss at 256 kHz against its low-frequency gain | at least 40 dB | 42.81 | ff_cold | met on the schematic |
-| transistor prefilter, low-frequency gain minus gain at 4 kHz | at least -0.1, at most 0.1 dB | 0.035604 | ss_hot | met on the schematic |
-| transistor channel, 20 mV ripple over its 1 kHz differential output | at least 55 dB | 115.17 | ss_hot | met on the schematic |
-| transistor channel with mismatch, 20 mV ripple over its 1 kHz differential output | at least 55 dB | 65.608 | tt sample 3 | met on the schematic |
-| stretch goal of the specification | at least 70 dB | 115.17 | ss_hot | met on the schematic (stretch) |
-| stretch goal of the specification, on the mismatch seeds | at least 70 dB | 65.608 | tt sample 3 | missed on the schematic (stretch) |
+| -3 dB corner of the transistor channel, 4 kHz within 3 percent | at least 3880, at most 4120 Hz | 3985.99 | ss_hot | met on the schematic |
+| gain at 2 kHz of the transistor channel, design -0.264 dB within 0.2 dB | at least -0.464, at most -0.064 dB | -0.271174 | tt | met on the schematic |
+| gain at 2 kHz of the transistor channel, design -0.264 dB within 0.2 dB | at least -0.464, at most -0.064 dB | -0.285556 | ff_cold | met on the schematic |
+| transistor prefilter, loss at 256 kHz against its low-frequency gain | at least 40 dB | 42.80961 | ff_cold | met on the schematic |
+| transistor prefilter, low-frequency gain minus gain at 4 kHz | at least -0.1, at most 0.1 dB | 0.03560443 | ss_hot | met on the schematic |
+| transistor channel, 20 mV ripple over its 1 kHz differential output | at least 55 dB | 90.6163 | ff_cold | met on the schematic |
+| transistor channel with mismatch, 20 mV ripple over its 1 kHz differential output | at least 55 dB | 65.2752 | tt sample 10 | met on the schematic |
+| stretch goal of the specification | at least 70 dB | 90.6163 | ff_cold | met on the schematic (stretch) |
+| stretch goal of the specification, on the mismatch seeds | at least 70 dB | 65.2752 | tt sample 10 | missed on the schematic (stretch) |
 | estimate: .noise of the prefilter and OTAs plus computed sampled kT/C of every switched capacitor | at most 50 uVrms | 39.91 | ff_cold temp=125 | met on the schematic |
 | stretch goal of the specification, same estimate | at most 30 uVrms | 39.91 | ff_cold temp=125 | missed on the schematic (stretch) |
 | error model, 1 kHz at 1 Vpp differential, parameters from this corner's block runs | at most -66 dB | -95.48 | ss_hot | met on the schematic |
-| magnitude of model minus transistor channel gain at 2 kHz | at most 0.1 dB | 0.0049145 | tt | met on the schematic |
-| transistor channel with clock running, from the supply current averaged over whole clock periods | at most 0.9 mW | 0.45767 | tt | met on the schematic |
-| worst residual at the end of a phase as a share of its step; 0.05 percent sits below the THD limit | at most 0.05 % | 0.02919 | ff_cold | met on the schematic |
-| phase margin of the Miller OTA's differential loop in the prefilter | at least 60 deg | 72.584 | ff_cold | met |
-| phase margin of the Miller OTA's common-mode loop | at least 45 deg | 81.371 | ff_cold | met |
-| phase margin of the first folded-cascode OTA's differential loop, worse phase | at least 60 deg | 87.24 | ff_cold | met on the schematic |
-| phase margin of the first folded-cascode OTA's common-mode loop | at least 45 deg | 53.675 | ss_hot | met on the schematic |
-| phase margin of the second folded-cascode OTA's differential loop, worse phase, with the 2 pF load | at least 60 deg | 87.895 | ff_cold | met on the schematic |
-| phase margin of the second folded-cascode OTA's common-mode loop | at least 45 deg | 86.117 | ss_cold | met on the schematic |
-| least gap between the two phases, at either edge | at least 5 ns | 8.71 | ff_cold | met on the schematic |
-| least lead of each early phase's falling edge over its phase's | at least 2 ns | 4.87 | ff_cold | met on the schematic |
-| shortest high time of either phase | at least 1.85 us | 1.9208 | ss_hot | met on the schematic |
-| prefilter output common mode from vcm after the source common mode rises from 0 V behind the supply | at most 50 mV | 8.5575 | ss_cold | met on the schematic |
-| prefilter passband gain error of a 1 kHz tone after that late start | at least -0.1, at most 0.1 dB | -0.015516 | ff_cold | met on the schematic |
-| least drain-source margin over vdsat of the Miller OTA's saturated devices | at least 50 mV | 94.064 | ss_cold vdd=1.6 | met on the schematic |
-| least drain-source margin over vdsat of the folded-cascode OTA's saturated devices | at least 50 mV | 124.95 | ss_cold vdd=1.6 | met on the schematic |
-| switch_settling at ff, 125 C and 1.62 V, found by the crossing runs | at most 0.05 % | 0.033156 | ff_cold temp=125 vdd=1.62 | met on the schematic |
-| magnitude of model minus transistor channel gain at 4 kHz; 0.05 dB there is a corner shift of about 0.6 % | at most 0.05 dB | 0.0032869 | ss_cold | met on the schematic |
-| largest on-resistance of switch_boot with its low-impedance side anywhere from 0.2 to 1.2 V | at most 500 ohm | 387.25 | ss_hot | met on the schematic |
-| -3 dB corner of the transistor channel with integrator1 extracted from its layout, 4 kHz within 3 percent | at least 3880, at most 4120 Hz | 3986.7 | ss_hot | met |
-| 20 mV ripple at 1 kHz on vdd over the differential output, with integrator1 extracted | at least 55 dB | 85.173 | tt | met |
-| mean differential output with the inputs at rest, with integrator1 extracted | at least -1, at most 1 mV | 0.071982 | tt | met |
+| magnitude of model minus transistor channel gain at 2 kHz | at most 0.1 dB | 0.00575666 | tt | met on the schematic |
+| transistor channel with clock running, from the supply current averaged over whole clock periods | at most 0.9 mW | 0.457775 | tt | met on the schematic |
+| worst residual at the end of a phase as a share of its step; 0.05 percent sits below the THD limit | at most 0.05 % | 0.0343352 | ff_cold | met on the schematic |
+| phase margin of the Miller OTA's differential loop in the prefilter | at least 60 deg | 72.58392 | ff_cold | met |
+| phase margin of the Miller OTA's common-mode loop | at least 45 deg | 81.37116 | ff_cold | met |
+| phase margin of the first folded-cascode OTA's differential loop, worse phase | at least 60 deg | 87.23976 | ff_cold | met on the schematic |
+| phase margin of the first folded-cascode OTA's common-mode loop | at least 45 deg | 53.83265 | ss_hot | met on the schematic |
+| phase margin of the second folded-cascode OTA's differential loop, worse phase, with the 2 pF load | at least 60 deg | 87.90026 | ff_cold | met on the schematic |
+| phase margin of the second folded-cascode OTA's common-mode loop | at least 45 deg | 85.7168 | ss_cold | met on the schematic |
+| least gap between the two phases, at either edge | at least 5 ns | 8.79 | ff_cold | met on the schematic |
+| least lead of each early phase's falling edge over its phase's | at least 2 ns | 4.88 | ff_cold | met on the schematic |
+| shortest high time of either phase | at least 1.85 us | 1.92072 | ss_hot | met on the schematic |
+| prefilter output common mode from vcm after the source common mode rises from 0 V behind the supply | at most 50 mV | 8.557504 | ss_cold | met on the schematic |
+| prefilter passband gain error of a 1 kHz tone after that late start | at least -0.1, at most 0.1 dB | -0.01551607 | ff_cold | met on the schematic |
+| least drain-source margin over vdsat of the Miller OTA's saturated devices | at least 50 mV | 94.06382 | ss_cold vdd=1.6 | met on the schematic |
+| least drain-source margin over vdsat of the folded-cascode OTA's saturated devices | at least 50 mV | 124.9516 | ss_cold vdd=1.6 | met on the schematic |
+| switch_settling at ff, 125 C and 1.62 V, found by the crossing runs | at most 0.05 % | 0.0177859 | ff_cold temp=125 vdd=1.62 | met on the schematic |
+| magnitude of model minus transistor channel gain at 4 kHz; 0.05 dB there is a corner shift of about 0.6 % | at most 0.05 dB | 0.0038654 | tt | met on the schematic |
+| largest on-resistance of switch_boot with its low-impedance side anywhere from 0.2 to 1.2 V | at most 500 ohm | 406.205 | ss_hot | met on the schematic |
+| -3 dB corner of the transistor channel with integrator1 extracted from its layout, 4 kHz within 3 percent | at least 3880, at most 4120 Hz | 3968.49 | ss_cold | met |
+| 20 mV ripple at 1 kHz on vdd over the differential output, with integrator1 extracted | at least 55 dB | 83.991 | tt | met |
+| mean differential output with the inputs at rest, with integrator1 extracted | at least -1, at most 1 mV | 0.0723347 | tt | met |
 
-The clock divider's rows were added after that run. These figures are from `signoff sim
-signoff/channel.toml divider_logic divider_flow` on 2026-12-25, the flow also run once more under
+The clock divider's rows were met in the same run. The figures below, with the counts of checks, are from
+`signoff sim signoff/channel.toml divider_logic divider_flow` on 2026-12-25, the flow also run once more under
 `make -k -j2` as the test command runs it:
 
 | row | limit | value | status |
@@ -135,10 +135,9 @@ make check
 It runs the pytest checks of the measurement, noise, model and netlist code, draws and extracts integrator1 (`make layout`), runs
 `signoff run signoff/channel.toml` (the schematic channel) and `signoff run signoff/integrator1.toml` (DRC,
 LVS and extraction of integrator1, and the channel with the extracted integrator1) side by side, then prints
-`signoff/pending`. On 8 cores, one clean-clone run of `.ci/run` on 2026-12-25 (commit 370123a) took 2683 s
-(45 min) and 262.4 CPU-min, over the aim of 30 min and 200 CPU-min (Simulation time and accuracy of the channel
-benches, section CI time). By its CPU time the same work would take about two hours and ten minutes on two
-cores.
+`signoff/pending`. On 8 cores, one clean-clone run of `.ci/run` on 2026-12-25 (commit 6c2c612) took 3068 s
+(51 min) and 357.1 CPU-min, over the aim of 30 min and 200 CPU-min (Simulation time and accuracy of the channel
+benches, section CI time). By its CPU time the same work would take about 3 hours on two cores, past the two hours that a CI run may take.
 
 `make sim` runs the response bench at tt and prints the gains. `python3 -m sieve.edge_census DECK` counts the time
 steps and Newton iterations of a response deck that `signoff sim` wrote, over ten clock periods from 0.4 ms, and
@@ -167,3 +166,4 @@ setting at tt (clock divider notes).
 | flow | the divider's stock OpenROAD flow on sky130hd, and the conversion of its routed netlist to SPICE |
 | tests | pytest checks, and the planted faults in tests/faults |
 | doc | datasheet, design review, error model, layout and simulation-time notes, crossing runs, failure notes and operating points |
+
