@@ -424,11 +424,11 @@ so the former 4 um devices are 5 um wide (failure note on the switch on-resistan
 A second change was tried and withdrawn. The bootstrap's xtop, the pfet that joins the switch gate to the
 boosted top plate, closes a regenerative loop through xkeep that snaps the gate up in about 0.1 ns, and a
 weak xtop (0.42 um by 0.35 um in place of 1 um by 0.15 um) raised it over 4 to 5 ns at tt and up to 13 ns
-at ss_cold, in runs of a lone bootstrap with six main devices on its gate. It took a third of tt's
+at ss_cold, in runs of a lone bootstrap with six main devices on its gate. It took 46 % of tt's Newton
 iterations off. But with the slower gate, xkeep won the fight against xstart at turn-on on the drawn reset
 bootstrap of integrator1 (failure note on the drawn reset bootstrap), and with xkeep lengthened to 0.5 um to
 mend that, switch_settling at ff_cold read 0.0506 % against its 0.05 % (failure note on settling with the
-longer keeper). A robust turn-on is worth more than a third of tt's run time, so xtop and xkeep are back at
+longer keeper). A robust turn-on is worth more than those iterations, so xtop and xkeep are back at
 1 um by 0.15 um and 0.42 um by 0.15 um.
 
 ``python3 -m sieve.edge_census DECK --from 400u --to 440u`` runs the response deck that ``signoff sim``
