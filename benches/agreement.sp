@@ -27,7 +27,7 @@ vnext vddnext 0 pwl(0 0 20u {vdd})
 vnextcm cmnext 0 {vdd/2}
 xnext outp outn loadp loadn sample cmnext vddnext vss next_stage
 
-* trtol 15 read the corner 19 Hz low at ff_cold, and trtol 10 reads within 2 Hz of trtol 7
+* as in the response bench
 .options trtol=10
 
 .control

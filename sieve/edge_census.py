@@ -9,9 +9,11 @@ import tempfile
 
 import numpy as np
 
+from sieve.post import CLOCK_HZ
+
 # the response bench's clock source
 CLOCK_START = 25e-6
-CLOCK_PERIOD = 1 / 256e3
+CLOCK_PERIOD = 1 / CLOCK_HZ
 EDGE_WINDOW = 100e-9
 COUNTERS = ("Transient iterations", "Accepted timepoints", "Rejected timepoints")
 
