@@ -14,9 +14,10 @@ I1_CORES := $(shell n=$(CORES); echo $$(( n / 8 > 0 ? n / 8 : 1 )))
 CH_CORES := $(shell n=$(CORES); echo $$(( n - (n / 8 > 0 ? n / 8 : 1) > 0 ? n - (n / 8 > 0 ? n / 8 : 1) : 1 )))
 
 BENCHES := response prefilter ripple settle noise clocks boot startup \
-           loop_prefilter loop_integrator1 loop_integrator2 headroom_miller headroom_folded model agreement
+           loop_prefilter loop_integrator1 loop_integrator2 headroom_miller headroom_folded model agreement \
+           divider_channel
 
-.PHONY: all sim distortion corner-2k divider-flow datasheet check test signoff signoff-channel signoff-integrator1 layout layout-png pending optable lock crossings $(BENCHES)
+.PHONY: all sim distortion divider-pulse divider-flow datasheet check test signoff signoff-channel signoff-integrator1 layout layout-png pending optable lock crossings $(BENCHES)
 
 all: check
 
@@ -32,11 +33,10 @@ distortion:
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) distortion model --corner tt | tee build/distortion_tt.txt
 
-# outside CI: the corner of the 2 kHz setting at tt, which must lie within 3 % of 2 kHz
-corner-2k:
+# outside CI: the divider bench at tt with sources of the logic's edges in place of the co-simulation
+divider-pulse:
 	mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) response_2k --corner tt | tee build/corner_2k_tt.txt
-	$(PYTHON) -m sieve.corner_check build/corner_2k_tt.txt 2000 0.03
+	$(SIGNOFF) sim $(CONFIG) divider_pulse --corner tt | tee build/divider_pulse_tt.txt
 
 # the divider through the stock OpenROAD flow, and its netlist of kit cells for the channel benches
 divider-flow:

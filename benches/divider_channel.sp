@@ -1,5 +1,8 @@
-* baffle-sieve clocked by its divider: 4 kHz setting, then a change of select to 2 kHz
+* baffle-sieve clocked by its divider: 4 kHz setting, a change of select, then the 2 kHz setting's corner
+* The divider bench (sieve/divider_channel.py) puts its corner's header and leaf cells in front of this deck and
+* compiles the divider's logic and the chip's registers around it (tb/divider_cosim.sv) into divider_cosim.
 .include channel_inputs.spice
+.include output_cell.spice
 .param vdd=1.8
 .param tone=0.025
 
@@ -8,23 +11,25 @@ vsupply vdd 0 pwl(0 0 20u {vdd})
 vground vss 0 0
 ibias ibias 0 pwl(0 0 20u 10u)
 
-* 1.024 MHz master clock from the chip's clock tree, through 1 kohm
-vmaster master_source 0 pulse(0 {vdd} 25u 5n 5n {0.5/1.024meg-5n} {1/1.024meg})
-rmaster master_source master 1k
+* The divider runs as logic in Icarus, with the 1.024 MHz master clock, reset and select generated there.
+* Its divided clock crosses to the analog side at the rails and reaches clk through the cell that drives
+* clk_out in the routed netlist, as transistors, so clock_phases sees that cell's own edge.
+adivider null [logic_d select_d] divider_logic
+.model divider_logic d_cosim simulation="ivlng" sim_args=["divider_cosim"]
+abridge [logic_d select_d] [logic select] divider_levels
+.model divider_levels dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
+xoutput logic vss vss vdd vdd clk output_cell
 
-* Reset is held through the first five master edges. The select moves to the 2 kHz setting 1.7 us into an
-* output period, which is partway through a count at either setting.
-vreset reset_source 0 pwl(0 0 20u {vdd} 30u {vdd} 30.005u 0)
-rreset reset_source reset 1k
-vslow slow_source 0 pwl(0 0 601.7u 0 601.705u {vdd})
-rslow slow_source slow 1k
-
-xdivider master reset slow clk vdd vss clock_divider
-
-* source EMF, 0.9 V common mode, 50 mV peak differential at 4 kHz, 1 kohm a side
+* source EMF, 0.9 V common mode, 50 mV peak differential a tone, 1 kohm a side, tones of the 2 kHz setting
 vcommon emfc 0 0.9
-vtonep emfp emfc sin(0 {tone} 4k)
-vtonen emfn emfc sin(0 {-tone} 4k)
+v1p p1 emfc sin(0 {tone} 1k)
+v2p p2 p1 sin(0 {tone} 1.5k)
+v3p p3 p2 sin(0 {tone} 2k)
+v4p emfp p3 sin(0 {tone} 2.5k)
+v1n n1 emfc sin(0 {-tone} 1k)
+v2n n2 n1 sin(0 {-tone} 1.5k)
+v3n n3 n2 sin(0 {-tone} 2k)
+v4n emfn n3 sin(0 {-tone} 2.5k)
 rsourcep emfp inp 1k
 rsourcen emfn inn 1k
 
@@ -35,15 +40,16 @@ vnext vddnext 0 pwl(0 0 20u {vdd})
 vnextcm cmnext 0 {vdd/2}
 xnext outp outn loadp loadn sample cmnext vddnext vss next_stage
 
-* as in the response bench
-.options trtol=15
+* as in the response bench; ngspice lowers trtol to 1 once XSPICE devices are in, and xtrtol sets it back
+.options trtol=10 xtrtol=10
 
 .control
 set num_threads=1
-save v(clk) v(xdut.p1) v(sample) v(loadp) v(loadn) v(emfp) v(emfn) v(slow)
+save v(clk) v(xdut.p1) v(sample) v(logic) v(select) v(loadp) v(loadn) v(emfp) v(emfn)
 option klu
-* 64 periods of the 4 kHz setting from 0.35 ms, and 32 of the 2 kHz setting from 1.1 ms, one tone cycle each
-tran 200n 1.36m
+* The 2 kHz setting's poles are twice as slow as the response bench's, so its record starts 0.85 ms in and
+* holds 256 periods (2 ms), whole cycles of every tone.
+tran 200n 2.87m
 let out = v(loadp) - v(loadn)
 let emf = v(emfp) - v(emfn)
 let clock = v(sample)
@@ -51,7 +57,7 @@ let phase1 = v(xdut.p1)
 let divided = v(clk)
 set wr_singlescale
 set wr_vecnames
-wrdata divider_channel.dat clock phase1 divided out emf
+wrdata divider_channel.dat clock phase1 divided logic select out emf
 rusage time
 .endc
 .end

@@ -26,7 +26,7 @@ bp2b p2b 0 v = v(vdd)*v(phasectl)
 .subckt probed inp inn p1 p1b p2 p2b vcm vcmi vdd vss vac=0 iac=0 angle=0
 ibias vdd ibias 10u
 xnetwork inp inn outp outn sump sumn cmfb cmref p1 p1b p1 p2 p2b p2 vcm vcmi vdd vss integrator2_network
-xota sump sumn otap otan cmfb cmref ibias vdd vss ota_folded
+xota sump sumn otap otan cmfb cmref ibias vdd vss ota_folded_wired
 vprobep probep otap dc 0 ac {vac} 0
 vproben proben otan dc 0 ac {vac} {angle}
 vforwardp probep outp 0

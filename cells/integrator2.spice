@@ -110,7 +110,54 @@ cw_refresh_top_n refresh_top_n vss 3f
 
 .ends integrator2_network
 
+* ota_folded with the wiring of its drawn copy
+* Wiring capacitance of each net in Magic's extraction of the drawn integrator1,
+* rounded to the fF and lumped to vss, but kept across a pair where its halves
+* couple. The ports carry the share of the ota_folded cell extracted alone
+* (Layout of integrator1, Netlists of the drawn block).
+* The loads reach the internal nets by ngspice's hierarchical names, so that
+* ota_folded stays free of ideal elements for LVS. The cw_ota_ names keep them
+* out of the noise model's cw_outp and cw_sumn, which leave integrator1's
+* extracted wiring out as well.
+.subckt ota_folded_wired inp inn outp outn cmfb cmref ibias vdd vss
+xota inp inn outp outn cmfb cmref ibias vdd vss ota_folded
+
+* input pair and folds
+cw_ota_tail xota.tail vss 121f
+cw_ota_fold_p xota.fold_p vss 87f
+cw_ota_fold_n xota.fold_n vss 88f
+cw_ota_fold xota.fold_p xota.fold_n 22f
+cw_ota_foot_p xota.foot_p vss 42f
+cw_ota_foot_n xota.foot_n vss 41f
+cw_ota_foot xota.foot_p xota.foot_n 7f
+cw_ota_load_p xota.load_p vss 10f
+cw_ota_load_n xota.load_n vss 10f
+cw_ota_load xota.load_p xota.load_n 1f
+
+* bias lines
+cw_ota_bias_p xota.bias_p vss 116f
+cw_ota_bias_pc xota.bias_pc vss 85f
+cw_ota_bias_nc xota.bias_nc vss 99f
+cw_ota_diode_p xota.diode_p vss 9f
+cw_ota_replica_nc xota.replica_nc vss 13f
+cw_ota_replica_pc xota.replica_pc vss 9f
+cw_ota_foot_nc xota.foot_nc vss 15f
+cw_ota_foot_ref xota.foot_ref vss 16f
+
+* ports
+cw_ota_inp inp vss 20f
+cw_ota_inn inn vss 22f
+cw_ota_in inp inn 1f
+cw_ota_outp outp vss 75f
+cw_ota_outn outn vss 84f
+cw_ota_out outp outn 461f
+cw_ota_cmfb cmfb vss 101f
+cw_ota_cmref cmref vss 108f
+cw_ota_ibias ibias vss 91f
+cw_ota_vdd vdd vss 194f
+.ends ota_folded_wired
+
 .subckt integrator2 inp inn outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb vcm vcmi ibias vdd vss
 xnetwork inp inn outp outn sump sumn cmfb cmref p1 p1b p1e p2 p2b p2e vcm vcmi vdd vss integrator2_network
-xota sump sumn outp outn cmfb cmref ibias vdd vss ota_folded
+xota sump sumn outp outn cmfb cmref ibias vdd vss ota_folded_wired
 .ends integrator2

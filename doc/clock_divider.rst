@@ -105,14 +105,106 @@ at the 128 kHz setting (failure note on the divider netlist at a 1 ns time step)
 Channel clocked by the divider
 ------------------------------
 
-``benches/divider_channel.sp`` clocks the whole channel from the divider's transistor netlist, with a tone
-at 4 kHz, across a change of select, and ``sieve/post.py`` reads the phases and the tone's gain at each
-setting. No row reads it yet, because at the channel's simulation settings the kit's flip-flops do not
-divide. With KLU the divided clock never rose in the first 80 us at tt, and without KLU, at a 5 ns step
-limit, it gave periods of three master cycles. The netlist alone divides correctly only at a step limit of 200 ps or less. The full bench at tt took 1334 s of CPU for 1.36 ms with its output glitching, and a run of 1.36 ms at a 200 ps step limit
-would not fit CI as it stands. This stays open in ``signoff/pending``.
+In a channel transient the divider runs as logic, because the kit's cells as transistors keep their state
+only at time steps of 200 ps or less (failure note on the divider netlist at a 1 ns time step), which no
+channel run can afford. The divider bench (``sieve/divider_channel.py`` with ``benches/divider_channel.sp``)
+turns the routed netlist into Verilog with ``tb/gates_to_verilog.py --core``, which leaves out the cell
+that drives ``clk_out`` and names its input ``clk_core``. ``tb/divider_cosim.sv`` puts the chip's master
+clock and its reset and select registers around that core, and iverilog compiles both with the kit's
+functional models into the bench's run folder. ngspice runs the result through d_cosim (``ivlng``). The
+divided clock leaves through a dac_bridge at 0 V and the corner's vdd into the kit's own
+``clkdlybuf4s15_1``, the cell on ``clk_out`` in the routed netlist, as transistors, and that cell drives
+the channel's ``clk``. Nothing enters the logic from the analog side, so no slow edge reaches a flip-flop
+model through an adc_bridge.
 
-The corner of the 2 kHz setting was measured with the channel clocked from a 128 kHz source through
-1 kohm in place of the divider (``make corner-2k``, ``benches/response_2k.sp``, schematic, tt): 1998.9 Hz,
-0.05 % below 2 kHz, with -0.273 dB at 1 kHz and -3.015 dB at 2 kHz. The prefilter's loss at 128 kHz, which
-the 2 kHz setting relies on, is 36.2 dB at tt and 30.9 dB at ff_cold (prefilter bench).
+The registers hold reset through the 26th master edge and raise ``slow`` 0.3 ns after the 61st, one master
+period into a fast period. The 4 kHz setting thus runs for nine periods, the period under way when the
+select changes stays fast, and the 2 kHz setting follows. Its tones (1, 1.5, 2 and 2.5 kHz, 50 mV peak each)
+are read over 256 periods from 0.85 ms, as the response bench reads its own, and the corner is interpolated
+from the gains at 1.5, 2 and 2.5 kHz. The bench counts the channel's sampling edges from reset to the last
+whole period against the periods that the settings give, finds the shortest high time of either phase
+over the same span, and fails when a compile step or tool is missing, when ngspice reports an error, or
+when the divided clock sits between a quarter and three quarters of vdd for more than 5 ns after reset
+(the bridge's unknown level).
+
+.. list-table:: ``signoff sim signoff/channel.toml divider_channel`` at each corner, schematic, 2026-12-25
+   :header-rows: 1
+
+   * - Corner
+     - corner_2k_hz
+     - gain_1000_db
+     - phase_us
+     - Sampling edges (error)
+     - cpu_s
+   * - tt
+     - 1999.2
+     - -0.2725
+     - 1.931
+     - 368 (0)
+     - 338
+   * - ss_cold
+     - 2000.3
+     - -0.2666
+     - 1.931
+     - 368 (0)
+     - 350
+   * - ss_hot
+     - 2000.6
+     - -0.2651
+     - 1.925
+     - 368 (0)
+     - 396
+   * - ff_cold
+     - 1997.2
+     - -0.2816
+     - 1.936
+     - 368 (0)
+     - 363
+
+The rows ask for 1940 to 2060 Hz, -0.464 to -0.064 dB (design -0.264 dB) and at least 1.85 us, with no
+sampling edge gained or lost. The prefilter's loss at 128 kHz, which the 2 kHz setting relies on, is
+36.2 dB at tt and 30.9 dB at ff_cold (prefilter bench).
+
+d_cosim runs Icarus up to each time point that ngspice tries, and Icarus can't go back. When ngspice then
+rejects that point and tries an earlier one, the shim prints ``Error: time reversal (...) in Icarus Shim
+VPI!`` and goes on. Since the logic takes no input from the circuit, nothing it did in between could have
+gone otherwise, and an output that is still pending is placed at its own time. The bench therefore
+accepts that one message, counts it (``time_reversals``, 0 to 2 a run), and fails on any other error.
+
+The same bench was run at tt with PWL sources in place of the logic and its bridges, with the edges that
+the logic gives (d_cosim's 1 ns delay, then the bridge's 1 ns ramp), by ``make divider-pulse``
+(schematic, 2026-12-25, on the same circuit as the tt run above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Logic in Icarus
+     - Sources
+     - Move
+     - Tenth of the margin
+   * - corner_2k_hz
+     - 1999.18
+     - 1999.00
+     - 0.18 Hz
+     - 5.9 Hz
+   * - gain_1000_db
+     - -0.2725
+     - -0.2733
+     - 0.0008 dB
+     - 0.019 dB
+   * - phase_us
+     - 1.9314
+     - 1.9312
+     - 0.0002 us
+     - 0.008 us
+   * - sampling edges
+     - 368
+     - 368
+     - 0
+     - 0
+   * - cpu_s
+     - 338
+     - 296
+     -
+     -

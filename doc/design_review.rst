@@ -3,8 +3,9 @@ Design review
 
 The plan was read against the specification by reviewers who had no part in it, each hunting one kind of
 failure. They worked concrete cases by hand, and the two threshold findings were checked with single-device
-DC runs of the kit models at ss, -40 C and 1.62 V. A second reading of the plan added R1 and R2. Each case
-below is fixed in the design, and the last column names the bench or test that covers it.
+DC runs of the kit models at ss, -40 C and 1.62 V. A second reading of the plan added R1 and R2, and a third,
+with the channel signed off, added S1 to S4. Each case below is fixed in the design or in the plan, and the
+last column names the bench, test or run that covers it, or says that it is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +88,43 @@ below is fixed in the design, and the last column names the bench or test that c
        corner row can't see unbalanced coupling onto the right plates and summing nodes.
      - corner_frequency_extracted at every corner; ripple_rejection_extracted and output_offset_extracted
        at tt
+   * - S1
+     - The plan offered to reset the left plates to each other in place of vcm. That reset is what brings each
+       summing node's common mode back to vcmi: 6 pF of Cin and Cfb against 49.8 pF restores 12 % a period,
+       while shorted plates leave only their few femtofarads to ground, about 0.27 % a period. After start-up
+       the summing nodes would sit near 0.8 V for some 460 periods, with the PMOS pair off at ss_cold and
+       1.62 V.
+     - Channel dead for a long start, or at ss_cold.
+     - The left plates keep their reset to vcm. Where vcm's ripple is the mismatch ripple's path, the fix is a
+       quieter reference, not another reset.
+     - startup bench and every channel row at every corner, with the reset to vcm as drawn. The ripple
+       diagnostic runs that show which path carries the mismatch ripple are not built yet
+       (``signoff/pending``).
+   * - S2
+     - Co-simulating the divider, an adc_bridge with in_low below in_high hands Icarus an unknown on every slow
+       edge of the master clock, and the kit's flip-flop model then stays at x. The dac_bridge's default high
+       level is 1 V. The divided clock would never reach clock_phases.
+     - No channel run with the divider acting.
+     - The master clock, reset and select are generated on the digital side (``tb/divider_cosim.sv``), the
+       bridge's high level is the corner's vdd, and the bench fails if the divided clock stays between a
+       quarter and three quarters of vdd for more than 5 ns after reset.
+     - divider_channel at every corner (corner_frequency_2k, gain_1k_2k_setting, divider_phase,
+       divider_sampling_edges)
+   * - S3
+     - CI cost 262 to 321.5 CPU-min, over the 240 that 120 min on two cores allows, and the divider's bench
+       adds four channel runs.
+     - CI may not land on a small machine.
+     - CI is held to a budget of 200 CPU-min, cut first where the time goes, each cut with a comparison run.
+       The divider bench runs the 4 kHz setting for nine periods only.
+     - CI time and CPU-min in the README and the simulation time notes. The budget is missed, and ci_time
+       stands in ``signoff/pending`` with its figure.
+   * - S4
+     - The plan put the mismatch ripple on vcm and vcmi through the capacitors, at about 10 uV. The left plate
+       sees only vcm's change over half a period and the right plate about 1.2 mV, so with 0.1 % mismatch the
+       capacitors give about 2 uV, and a run with vcm free of ripple everywhere also frees the prefilter's
+       R2/R1 path, so it can't tell the two apart.
+     - The fix for ripple with mismatch could go to the wrong path.
+     - Two diagnostic runs of the worst sample, with vcm free of ripple at the prefilter only and at the biquad
+       only, before anything is changed.
+     - not built yet (``signoff/pending``). ripple_rejection_mismatch_stretch on the ten samples read
+       65.3 dB against 70 dB in the clean-clone run of commit 6c2c612 (schematic), listed as a stretch miss.

@@ -110,8 +110,7 @@ main device keeps the size of switch_boot's.
 
 Note that integrator2's OTA is the same ota_folded subcircuit, so it lost its internal wire estimates as
 well (0.16 pF on its tail, fold and bias nodes, and 0.1 pF a side for the bottom plates of the 5 pF
-load capacitors). The extracted integrator1 shows what its drawn
-copy will add.
+load capacitors). They came back later from the extracted integrator1, as described below.
 
 The figures before and after, both at tt on the schematic, come from ``signoff sim signoff/channel.toml
 BENCH --corner tt`` on commit 34723e8 and on commit c64ecf2, run side by side on 2026-12-24:
@@ -145,3 +144,64 @@ BENCH --corner tt`` on commit 34723e8 and on commit c64ecf2, run side by side on
      - 343 s
 
 The largest move is the common mode of vcm, because six bootstraps fewer draw their refill charge from it.
+
+Wiring of integrator2's OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+integrator2's OTA takes its wiring from the drawn copy in integrator1. The subcircuit ota_folded_wired in
+cells/integrator2.spice holds ota_folded and one capacitor per net, and both integrator2 and the
+loop_integrator2 testbench instantiate it, so the channel and the loop bench see the same OTA. The
+capacitors reach the OTA's internal nets through ngspice's hierarchical names (``xota.tail``), so that
+cells/ota_folded.spice still carries no ideal element and integrator1's LVS is unchanged.
+
+The figures were read net by net from Magic's extraction of integrator1 (build/extracted/integrator1.spice,
+whose GDS is the one drawn at commit 60a6970). The ota_folded cell of the same GDS was also extracted on its
+own with the same Magic script. It gives the same figure on every internal net of the OTA, and it gives the
+OTA's own share of its port nets (inputs, outputs, cmfb, cmref, ibias and vdd) without the wiring of the array
+and the switches. Each net's total is lumped to vss, except that the coupling between the two halves of a
+pair (inputs, folds, feet, loads and outputs) stays across them. The resistors' inner nodes, 38 fF in all,
+are left out. The internal nets now carry 0.79 pF where the old estimates had 0.14 pF, and the largest load
+is 461 fF across the outputs.
+
+Note that 418 fF of those 461 fF is Magic's overlap of met4 over met3 inside the two 5 pF MIMs (2485 um2
+each at 84 aF/um2). The capm plate lies between the two metals and is tied to met4, so that part may be
+counted twice. Each unit MIM of the array carries the same term, about 41 fF.
+
+The margins of integrator2's loops come from ``signoff sim signoff/channel.toml loop_integrator2 --corner
+CORNER`` on the schematic, run on 2026-12-25 on commit 60a6970 without the wiring (before) and with it
+(after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pm_deg, before
+     - pm_deg, after
+     - cm_pm_deg, before
+     - cm_pm_deg, after
+   * - tt
+     - 88.33
+     - 87.60
+     - 88.18
+     - 88.31
+   * - ss_cold
+     - 88.56
+     - 87.85
+     - 85.72
+     - 85.81
+   * - ss_hot
+     - 88.60
+     - 87.92
+     - 89.20
+     - 89.17
+   * - ff_cold
+     - 87.90
+     - 87.05
+     - 87.61
+     - 87.86
+
+The limits are 60 and 45 degrees. The load across the outputs lowers the differential unity-gain frequency
+by about 4 % (2.29 to 2.20 MHz in phase 2 at tt), and every margin stays within a degree of its old value.
+The response bench at tt with the wiring (``signoff sim signoff/channel.toml response --corner tt``, schematic,
+2026-12-25) gives f3db_hz 3996.51 Hz, gain_2k_db -0.2707 dB and power_mw 0.4578 mW, against 3996.34 Hz,
+-0.2712 dB and 0.4578 mW in the clean-clone run of commit 6c2c612.

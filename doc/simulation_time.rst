@@ -802,6 +802,40 @@ a tenth of their margins (ripple samples above, settle step limit below), so nei
 comparison that shows the cut harmless. CI therefore still misses its aim of 200 CPU-min, and the row stays in
 signoff/pending.
 
+Divider bench
+-------------
+
+The divider bench runs the channel for 2.87 ms, nine periods at the 4 kHz setting and the rest at the 2 kHz
+setting, whose record of 256 periods needs twice the response bench's time. At 128 kHz the clock edges,
+where most of the points fall, come half as often, so the run holds about as many edges as the response
+bench's 1.41 ms. Its cost at each corner, beside the response bench's in the clean-clone run of commit
+6c2c612 (each ngspice's own cpu_s, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Divider bench, ``signoff sim`` on 2026-12-25
+     - Response bench, clean-clone run of 6c2c612
+   * - tt
+     - 338 s
+     - 556 s
+   * - ss_cold
+     - 350 s
+     - 534 s
+   * - ss_hot
+     - 396 s
+     - 521 s
+   * - ff_cold
+     - 363 s
+     - 550 s
+
+The divider runs were four of six to seven runs on the machine, and the response runs eight of eight, so the
+two columns are not measured alike, but the divider bench costs no more than the response bench at any
+corner. The co-simulation adds 7 to 14 %: the same bench at tt with PWL sources in place of the logic took
+296 s against 338 s when both ran beside four others, and 354 s against 378 s when the two ran alone, later
+on the same day. The runs read the same figures to every printed digit both times.
+
 Tried and not used
 ------------------
 

@@ -3,9 +3,11 @@
 import argparse
 import csv
 import dataclasses
+import decimal
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +24,7 @@ MODEL_RESPONSE_HZ = (125, 250, 500, 750, 1000, 1500, 2000, 2500, 3000, 3500, 400
 THD_VPP = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8)
 NOISE_PARTS = ("prefilter", "ktc_cin", "ktc_cfb", "ktc_cc", "ktc_cd", "ota1_transfer", "ota2_transfer", "ota2_hold")
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ss_hot": "tab:red", "ff_cold": "tab:green"}
+CONFIGS = ("signoff/channel.toml", "signoff/integrator1.toml")
 
 
 class DatasheetError(Exception):
@@ -101,43 +104,97 @@ def load_parameters(path):
                                for name, value in fields.items() if name in known})
 
 
+def read_limits(configs=CONFIGS, root="."):
+    """{row: (min, max)} of every row in the sign-off configurations and the limit files they include."""
+    limits = {}
+    pending = [Path(config) for config in configs]
+    while pending:
+        path = Path(root) / pending.pop(0)
+        try:
+            with open(path, "rb") as stream:
+                config = tomllib.load(stream)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"limits: {error}") from None
+        included = config.get("include", [])
+        pending += [Path(name) for name in ([included] if isinstance(included, str) else included)]
+        for spec in config.get("spec", []):
+            limits.setdefault(spec["name"], (spec.get("min"), spec.get("max")))
+    return limits
+
+
 # characteristics table
 
-def characteristics(run):
-    """(parameter, conditions, values, unit, source) for each line of the table."""
+@dataclasses.dataclass
+class Line:
+    """One line of the characteristics table."""
+    label: str
+    conditions: str
+    values: dict
+    unit: str
+    source: str
+    limits: tuple = (None, None)
+    worst_only: bool = False
+
+
+def ripple_lines(nominal, mismatch, extracted, limits):
+    """The worst rejection over the samples and the corners, the nominal corners, and the extracted line.
+
+    Without mismatch the two halves cancel the ripple to the simulator's accuracy, so the nominal figure is
+    the symmetry of the netlist and not a rejection. It gets a line of its own, marked as such.
+    """
+    limit = limits.get("ripple_rejection_mismatch", (None, None))
+    where, value = min({**nominal, **mismatch}.items(), key=lambda item: item[1])
+    nominal_where = min(nominal, key=nominal.get)
+    return [
+        Line("Supply ripple rejection", f"20 mV at 1 kHz on vdd, worst of the ten mismatch samples at tt and "
+             f"the four corners, at {where}", {where: value}, "dB", "schematic", limit, True),
+        Line("Supply ripple, no mismatch", f"{', '.join(nominal)}, worst at {nominal_where}. Symmetry of a "
+             f"circuit without mismatch, not a rejection", nominal, "dB", "schematic",
+             limits.get("ripple_rejection", (None, None)), True),
+        Line("Supply ripple rejection", "tt, integrator1 extracted, no device mismatch", extracted, "dB",
+             "extracted", limits.get("ripple_rejection_extracted", (None, None)), True),
+    ]
+
+
+def characteristics(run, limits):
+    """The lines of the table, each with the limits of its sign-off row where it has one."""
     corners = "tt, ss_cold, ss_hot, ff_cold"
     lines = []
 
     def row(label, conditions, name, source=None):
         values, unit, netlist = run.row(name)
         # signoff names the netlist of a bench with no drawn cell "configured"
-        lines.append((label, conditions, values, unit, source or {"configured": "schematic"}.get(netlist, netlist)))
+        lines.append(Line(label, conditions, values, unit, source or {"configured": "schematic"}.get(netlist, netlist),
+                          limits.get(name, (None, None))))
+
+    def printed(label, conditions, bench, log, name, unit, source="schematic", limit=None, points=CORNERS):
+        lines.append(Line(label, conditions, run.figure(bench, log, name, points), unit, source,
+                          limits.get(limit, (None, None))))
 
     row("-3 dB corner", f"{corners}", "corner_frequency")
     row("-3 dB corner", f"{corners}, integrator1 extracted", "corner_frequency_extracted", "extracted")
     row("Gain at 2 kHz", "50 mV peak a tone, 1 kohm source", "gain_2k")
-    lines.append(("Gain at 4 kHz", "50 mV peak a tone, 1 kohm source",
-                  run.figure("response", "post.log", "gain_4k_db"), "dB", "schematic"))
-    lines.append(("THD", "1 kHz, 1 Vpp differential", run.figure("model", "command.log", "thd_db"), "dB",
-                  "model"))
-    lines.append(("SNR, 20 Hz to 4 kHz", "1 kHz, 1 Vpp differential, kT/C and prefilter noise",
-                  run.figure("model", "command.log", "snr_db"), "dB", "model"))
+    row("-3 dB corner, 2 kHz setting", f"{corners}, clocked by the divider", "corner_frequency_2k")
+    row("Gain at 1 kHz, 2 kHz setting", "50 mV peak a tone, 1 kohm source", "gain_1k_2k_setting")
+    printed("Gain at 4 kHz", "50 mV peak a tone, 1 kohm source", "response", "post.log", "gain_4k_db", "dB")
+    printed("THD", "1 kHz, 1 Vpp differential", "model", "command.log", "thd_db", "dB", "model", "thd")
+    printed("SNR, 20 Hz to 4 kHz", "1 kHz, 1 Vpp differential, kT/C and prefilter noise", "model", "command.log",
+            "snr_db", "dB", "model")
     row("Output noise, 20 Hz to 4 kHz", "125 C, differential", "noise")
-    for tone in ("2k", "4k"):
-        lines.append((f"Model minus transistors, gain at {tone[0]} kHz", "magnitude",
-                      run.figure("agreement", "command.log", f"gain_{tone}_error_db"), "dB", "model, schematic"))
+    for tone, limit in (("2k", "model_agreement"), ("4k", "model_agreement_4k")):
+        printed(f"Model minus transistors, gain at {tone[0]} kHz", "magnitude", "agreement", "command.log",
+                f"gain_{tone}_error_db", "dB", "model, schematic", limit)
     row("Prefilter loss at 256 kHz", "against its low-frequency gain", "prefilter_attenuation")
     row("Prefilter droop at 4 kHz", "low-frequency gain minus gain at 4 kHz", "prefilter_droop")
-    lines.append(("Prefilter loss at 128 kHz", "2 kHz setting, against its low-frequency gain",
-                  run.figure("prefilter", "run.log", "atten_128k_db"), "dB", "schematic"))
-    row("Supply ripple rejection", "20 mV at 1 kHz on vdd", "ripple_rejection")
-    row("Supply ripple rejection", "tt, ten mismatch samples", "ripple_rejection_mismatch")
-    row("Supply ripple rejection", "tt, integrator1 extracted", "ripple_rejection_extracted", "extracted")
-    lines.append(("Output offset, untrimmed", "tt, ten mismatch samples",
-                  run.figure("ripple", "post.log", "offset_mv", SAMPLES), "mV", "schematic"))
+    printed("Prefilter loss at 128 kHz", "2 kHz setting, against its low-frequency gain", "prefilter", "run.log",
+            "atten_128k_db", "dB")
+    lines += ripple_lines(run.row("ripple_rejection")[0], run.row("ripple_rejection_mismatch")[0],
+                          run.row("ripple_rejection_extracted")[0], limits)
+    printed("Output offset, untrimmed", "tt, ten mismatch samples", "ripple", "post.log", "offset_mv", "mV",
+            points=SAMPLES)
     row("Output offset, untrimmed", "tt, integrator1 extracted, no mismatch", "output_offset_extracted", "extracted")
-    lines.append(("Supply power", "clock running, next stage excluded",
-                  run.figure("response", "post.log", "power_mw"), "mW", "schematic"))
+    printed("Supply power", "clock running, next stage excluded", "response", "post.log", "power_mw", "mW",
+            limit="power")
     row("Settling residual at phase end", "share of the step", "switch_settling")
     row("Settling residual at phase end", "ff, 125 C, 1.62 V", "switch_settling_fast_hot")
     row("Switch on-resistance", "0.2 to 1.2 V", "switch_on_resistance")
@@ -157,8 +214,24 @@ def characteristics(run):
     return lines
 
 
-def number(value):
-    return f"{value:.5g}" if abs(value) < 1e5 else f"{value:.0f}"
+def decade(values, limits=(None, None)):
+    """Exponent of the rounding step of a line's figures.
+
+    The step is the decade at or below a tenth of the line's least distance to its limits, so a figure shows
+    between a tenth and a hundredth of its margin. A line with no limit, or with a figure on its limit, keeps
+    three significant digits of its largest figure.
+    """
+    bounds = [bound for bound in limits if bound is not None]
+    margin = min((abs(value - bound) for value in values for bound in bounds), default=0.0)
+    scale = margin / 10 if margin > 0 else max(abs(value) for value in values) / 100
+    return math.floor(math.log10(scale)) if scale > 0 else 0
+
+
+def number(value, exponent):
+    # Round half up from the figure's decimal text, because the float of 80.05 lies just below it and rounds down.
+    rounded = decimal.Decimal(repr(value)).quantize(decimal.Decimal(1).scaleb(exponent), decimal.ROUND_HALF_UP)
+    text = f"{rounded:f}"
+    return text.lstrip("-") if rounded == 0 else text
 
 
 def table(lines, run_name):
@@ -166,15 +239,21 @@ def table(lines, run_name):
            ".. list-table::", "   :header-rows: 1", "",
            "   * - Parameter", "     - Conditions", "     - Min", "     - Typ", "     - Max", "     - Unit",
            "     - Source"]
-    for label, conditions, values, unit, source in lines:
-        numbers = list(values.values())
-        typical = next((value for where, value in values.items()
-                        if where.split()[0] == "tt" and "sample" not in where), "")
-        out += [f"   * - {label}", f"     - {conditions}", f"     - {number(min(numbers))}",
-                f"     - {number(typical) if typical != '' else '-'}", f"     - {number(max(numbers))}",
-                f"     - {unit}", f"     - {source}"]
-    out += ["", f"Min and max are over every corner or sample that the row is run at, typ is tt without mismatch. "
-                f"From {run_name}.", ""]
+    for line in lines:
+        numbers = list(line.values.values())
+        exponent = decade(numbers, line.limits)
+        typical = next((number(value, exponent) for where, value in line.values.items()
+                        if where.split()[0] == "tt" and "sample" not in where), "-")
+        high = number(max(numbers), exponent)
+        if line.worst_only:
+            # the ripple limits are floors, so the worst is the min
+            typical = high = "-"
+        out += [f"   * - {line.label}", f"     - {line.conditions}", f"     - {number(min(numbers), exponent)}",
+                f"     - {typical}", f"     - {high}", f"     - {line.unit}", f"     - {line.source}"]
+    out += ["", "Min and max are over every corner or sample that the row is run at, and typ is tt without "
+                "mismatch. The ripple lines give their worst alone. Each line is rounded to the decade at or below "
+                "a tenth of its least distance to its sign-off limit, or to three significant digits where it has "
+                f"no limit. From {run_name}.", ""]
     return "\n".join(out)
 
 
@@ -283,8 +362,9 @@ def thd_plot(run, path, run_name):
 def ripple_plot(run, path, run_name):
     import matplotlib.pyplot as plt
     values, _, _ = run.row("ripple_rejection_mismatch")
-    nominal, _, _ = run.row("ripple_rejection")
     samples = sorted(values, key=lambda where: int(where.split()[-1]))
+    worst = min(values, key=values.get)
+    figure_db = number(values[worst], decade([values[worst]], (55, None)))
     figure, axes = plt.subplots(figsize=(6.4, 3.2))
     axes.bar(range(1, len(samples) + 1), [values[where] for where in samples], color="tab:blue")
     axes.axhline(55, color="black", linewidth=0.8)
@@ -293,8 +373,8 @@ def ripple_plot(run, path, run_name):
     axes.set_xlabel("mismatch sample at tt")
     axes.set_ylabel("rejection, dB")
     axes.set_ylim(0, max(values.values()) + 10)
-    axes.set_title(f"Ripple rejection, 20 mV at 1 kHz; lines: 55 dB limit, 70 dB stretch; no mismatch at tt: "
-                   f"{nominal['tt']:.0f} dB", fontsize=9)
+    axes.set_title(f"Ripple rejection, 20 mV at 1 kHz, worst {figure_db} dB (sample {worst.split()[-1]}); "
+                   f"lines: 55 dB limit, 70 dB stretch", fontsize=9)
     save(figure, path, run_name)
     plt.close(figure)
 
@@ -308,13 +388,15 @@ def main(argv):
     parser.add_argument("signoff", help="a build/signoff folder that holds channel/ and integrator1/")
     parser.add_argument("--run", required=True, help="the run that made it, for the table and the plots")
     parser.add_argument("--doc", default="doc", help="where the table and the plots go")
+    parser.add_argument("--config", nargs="+", default=CONFIGS, help="sign-off configurations that hold the limits")
     arguments = parser.parse_args(argv)
     import matplotlib
     matplotlib.use("Agg")
     try:
         run = Run(arguments.signoff)
+        limits = read_limits(arguments.config)
         doc = Path(arguments.doc)
-        (doc / "datasheet_characteristics.rst").write_text(table(characteristics(run), arguments.run))
+        (doc / "datasheet_characteristics.rst").write_text(table(characteristics(run, limits), arguments.run))
         for name, plot in PLOTS.items():
             plot(run, doc / f"datasheet_{name}.png", arguments.run)
     except (DatasheetError, model.ModelError) as error:

@@ -42,8 +42,10 @@ def run(folder, name, circuit, analysis, timeout=900):
                                   f"{analysis}\n.endc\n.end\n", timeout)
 
 
-def run_deck(folder, name, body, timeout=900):
-    """Run a deck whose body follows the corner's header and leaf cells; return the path of its name.dat."""
+def run_deck(folder, name, body, timeout=900, harmless=None):
+    """Run a deck whose body follows the corner's header and leaf cells; return the path of its name.dat.
+
+    harmless is a pattern of lines that look like errors and are known not to be (the caller says why)."""
     folder = Path(folder)
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -60,7 +62,8 @@ def run_deck(folder, name, body, timeout=900):
         raise BlockError(f"{name}: ngspice ran past {timeout} s") from None
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
-    bad = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
+    bad = [line.strip() for line in output.splitlines()
+           if ERROR_LINE.search(line) and not (harmless and harmless.fullmatch(line.strip()))]
     if done.returncode or bad:
         raise BlockError(f"{name}: ngspice " + (bad[0] if bad else f"exit code {done.returncode}"))
     return data

@@ -16,14 +16,8 @@ RECORD_AFTER_SAVE = 50e-6
 RECORD_SAMPLES = 256
 TONES_HZ = (1e3, 2e3, 3e3, 4e3, 5e3)
 RIPPLE_HZ = 1e3
-SLOW_CLOCK_HZ = 128e3
-SLOW_TONES_HZ = (1e3, 1.5e3, 2e3, 2.5e3)
 DISTORTION_HZ = 1e3
 DISTORTION_SAMPLES = 1024
-# The divider leaves reset at 30 us; its clocks are judged from one output period later.
-DIVIDER_FROM = 35e-6
-DIVIDER_TONE_HZ = 4e3
-DIVIDER_RECORDS = (("fast", 0.35e-3, 64, 256e3), ("slow", 1.1e-3, 32, 128e3))
 # The load is read this long before sample falls, where it is settled and held; at the edge itself the
 # reset of the next stage follows within a nanosecond and one coarse time step would blur the two.
 GUARD = 20e-9
@@ -52,20 +46,6 @@ def response(folder):
     return figures
 
 
-def response_2k(folder):
-    """Gains and corner at the divider's 2 kHz setting, from 256 periods of the 128 kHz clock."""
-    table = measure.read_table(folder / "response_2k.dat", ["time", "clock", "out", "emf"])
-    volts = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    edges = measure.crossings(table["time"], table["clock"], volts / 2, "fall")
-    instants = measure.instants_in(edges, table["time"][0] + RECORD_AFTER_SAVE, 256, 1 / SLOW_CLOCK_HZ) - GUARD
-    out, emf = (measure.at_times(table["time"], table[name], instants) for name in ("out", "emf"))
-    figures = {f"gain_{frequency:.0f}_db": measure.gain_db(measure.tone(out, SLOW_CLOCK_HZ, frequency),
-                                                           measure.tone(emf, SLOW_CLOCK_HZ, frequency))
-               for frequency in SLOW_TONES_HZ}
-    figures["f3db_hz"] = measure.corner_hz(SLOW_TONES_HZ[1:], [figures[f"gain_{f:.0f}_db"] for f in SLOW_TONES_HZ[1:]])
-    return figures
-
-
 def ripple(folder):
     table, instants, samples = sampled(folder, "ripple", ["out", "rail"])
     ripple_in = abs(measure.tone(samples["rail"], CLOCK_HZ, RIPPLE_HZ))
@@ -91,43 +71,6 @@ def high_times(time, wave, level):
     rises = measure.crossings(time, wave, level, "rise")
     falls = measure.crossings(time, wave, level, "fall")
     return np.array([falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)])
-
-
-def divider_channel(folder):
-    """Phases and a passing tone with the channel clocked by its divider, before and after a change of select."""
-    table = measure.read_table(folder / "divider_channel.dat", ["time", "clock", "phase1", "divided", "out", "emf"])
-    level = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
-    time = table["time"]
-    running = time >= DIVIDER_FROM
-    if not np.any(running):
-        raise measure.MeasureError("the run ends before the divider is out of reset")
-    time = time[running]
-    waves = {name: table[name][running] for name in ("clock", "phase1", "divided")}
-
-    # clocks after reset
-    divided_high = high_times(time, waves["divided"], level)
-    divided_low = high_times(time, level - (waves["divided"] - level), level)
-    phase1, phase2 = high_times(time, waves["phase1"], level), high_times(time, waves["clock"], level)
-    if min(map(len, (divided_high, divided_low, phase1, phase2))) < 8:
-        raise measure.MeasureError("too few clock pulses after reset")
-    gaps = []
-    for leading, trailing in (("phase1", "clock"), ("clock", "phase1")):
-        falls = measure.crossings(time, waves[leading], level, "fall")
-        rises = measure.crossings(time, waves[trailing], level, "rise")
-        gaps += [rises[rises > fall][0] - fall for fall in falls if np.any(rises > fall)]
-    figures = {"divided_min_us": 1e6 * min(divided_high.min(), divided_low.min()),
-               "divided_max_us": 1e6 * max(divided_high.max(), divided_low.max()),
-               "phase_us": 1e6 * min(phase1.min(), phase2.min()), "gap_ns": 1e9 * min(gaps)}
-
-    # the tone at each setting
-    edges = measure.crossings(table["time"], table["clock"], level, "fall")
-    for label, start, count, rate in DIVIDER_RECORDS:
-        instants = measure.instants_in(edges, start, count, 1 / rate) - GUARD
-        out = measure.at_times(table["time"], table["out"], instants)
-        emf = measure.at_times(table["time"], table["emf"], instants)
-        figures[f"tone_{label}_db"] = measure.gain_db(measure.tone(out, rate, DIVIDER_TONE_HZ),
-                                                      measure.tone(emf, rate, DIVIDER_TONE_HZ))
-    return figures
 
 
 # nodes judged in each held phase: phase 1 (clk high) and phase 2
@@ -182,8 +125,7 @@ def settle(folder, changes=None):
     return figures | {"steps_judged": len(residuals), "error_pct": worst_value}
 
 
-BENCHES = {"response": response, "ripple": ripple, "settle": settle, "distortion": distortion,
-           "divider_channel": divider_channel, "response_2k": response_2k}
+BENCHES = {"response": response, "ripple": ripple, "settle": settle, "distortion": distortion}
 
 
 def main(argv):

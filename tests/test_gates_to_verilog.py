@@ -38,3 +38,14 @@ def test_unknown_cell_or_wrong_pin_count_fails():
         gates.verilog(ports, instances, gates.kit_ports(KIT))
     with pytest.raises(ValueError):
         gates.subcircuit(NETLIST.replace("clock_divider", "other"))
+
+
+def test_core_leaves_the_output_cell_to_the_bench():
+    ports, instances = gates.subcircuit(NETLIST)
+    kit = gates.kit_ports(KIT)
+    ports, instances, cell = gates.core(ports, instances, kit)
+    assert cell == "sky130_fd_sc_hd__inv_1"
+    text = gates.verilog(ports, instances, kit, "clock_divider_core", "clk_core")
+    assert "module clock_divider_core (input clk, input reset, input slow, output clk_core);" in text
+    assert "sky130_fd_sc_hd__inv_1 one (.A(clk), .Y(clk_core));" in text
+    assert " two " not in text and "clk_out" not in text
