@@ -40,7 +40,7 @@ series.
 Figures
 -------
 
-The figures below come from one clean-clone run of ``.ci/run`` on 2026-12-25 (commit 6c2c612), which ran
+The figures below come from one clean-clone run of ``.ci/run`` on 2026-12-25 (commit 06d6dc3), which ran
 ``signoff run signoff/integrator1.toml`` (extracted, C only) and ``signoff run signoff/channel.toml``
 (schematic) side by side. integrator1's runs simulate Magic's netlist with the fingers of each transistor
 joined as the schematic draws them (``layout/merge_fingers.py``). Every wiring capacitance is kept.
@@ -55,7 +55,7 @@ joined as the schematic draws them (``layout/merge_fingers.py``). Every wiring c
    * - Extracted wiring capacitance (integrator1.wiring_fF)
      - 13,864 fF
    * - Ripple rejection at tt, extracted
-     - 84.0 dB (at least 55)
+     - 83.9 dB (at least 55)
    * - Output offset at tt, extracted
      - +0.072 mV (within +-1 mV)
 
@@ -72,27 +72,28 @@ the run above, schematic against extracted:
      - gain_2k_db, schematic
      - gain_2k_db, extracted
    * - tt
-     - 3996.34
-     - 3997.96
-     - -0.2712
-     - -0.2694
+     - 3996.51
+     - 3998.04
+     - -0.2707
+     - -0.2689
    * - ss_cold
-     - 3986.54
-     - 3968.49
-     - -0.2757
-     - -0.2369
+     - 3986.76
+     - 3991.90
+     - -0.2754
+     - -0.2347
    * - ss_hot
-     - 3985.99
-     - 3986.80
-     - -0.2641
+     - 3985.81
+     - 3986.81
+     - -0.2638
      - -0.2632
    * - ff_cold
-     - 3993.16
-     - 3995.31
-     - -0.2856
-     - -0.2825
+     - 3993.73
+     - 3995.99
+     - -0.2848
+     - -0.2820
 
-The limit on both is 3880 to 4120 Hz.
+The limit on both is 3880 to 4120 Hz. The run before it (commit 6c2c612, without the wiring of integrator2's
+OTA) read the extracted corner at ss_cold as 3968.49 Hz, and the others within 2 Hz of the figures above.
 
 Netlists of the drawn block
 ---------------------------

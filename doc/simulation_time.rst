@@ -317,9 +317,13 @@ After the second round below, clean-clone runs of ``.ci/run`` (empty HOME, 8 cor
        of about 6 min each shared the machine while its agreement runs ran; switch_settling failed at ff_cold
        (failure note on settling with the longer keeper)
    * - 2026-12-25, commit 6c2c612
-     - 3068
-     - 357.1
+     - 3068 s
+     - 357.1 min
      - third round as it stands: every nfet at 0.18 um, xtop and xkeep at their old sizes
+   * - 2026-12-25, commit 06d6dc3
+     - 2618 s
+     - 295.7 min
+     - the divider bench at four corners (25.5 min), integrator2's OTA with its wiring
 
 The ngspice runs of 8fbec9d add up to 232 CPU-min by their own cpu_s, and the agreement runs of 370123a
 add 18 CPU-min to that. Both aims are still missed, and
@@ -831,8 +835,11 @@ bench's 1.41 ms. Its cost at each corner, beside the response bench's in the cle
      - 550 s
 
 The divider runs were four of six to seven runs on the machine, and the response runs eight of eight, so the
-two columns are not measured alike, but the divider bench costs no more than the response bench at any
-corner. The co-simulation adds 7 to 14 %: the same bench at tt with PWL sources in place of the logic took
+two columns are not measured alike. In the clean-clone run of commit 06d6dc3 both ran as CI runs them: the
+divider bench took 360, 378, 414 and 376 s at tt, ss_cold, ss_hot and ff_cold, and the response bench 342,
+349, 346 and 383 s. There the divider bench costs up to a fifth more than the response bench (ss_hot), within
+the response bench's cost plus its share of the longer periods at the 2 kHz setting, which at half the edge
+rate over twice the record is about the response bench's own. The co-simulation adds 7 to 14 %: the same bench at tt with PWL sources in place of the logic took
 296 s against 338 s when both ran beside four others, and 354 s against 378 s when the two ran alone, later
 on the same day. The runs read the same figures to every printed digit both times.
 

@@ -48,7 +48,7 @@ stage samples it in phase 2 from the `sample` port.
 
 ## Results
 
-The rows are the sign-off's own, from one clean-clone run of `.ci/run` on 2026-12-25 (commit 6c2c612): the
+The rows are the sign-off's own, from one clean-clone run of `.ci/run` on 2026-12-25 (commit 06d6dc3): the
 channel rows on the schematic (`signoff/channel.toml`), THD and the agreement rows from the error model with
 its parameters from block runs at each corner, and the last three rows with integrator1 extracted from its
 layout (`signoff/integrator1.toml`, which also passed DRC, LVS and its layout fault). "Worst" is over the four
@@ -63,24 +63,24 @@ figure, and the error model notes the model's figures beside the transistors'.
 |---|---|---|---|---|
 | -3 dB corner of the transistor channel, 4 kHz within 3 percent | at least 3880, at most 4120 Hz | 3990 | ss_hot | met on the schematic |
 | gain at 2 kHz of the transistor channel, design -0.264 dB within 0.2 dB | at least -0.464, at most -0.064 dB | -0.27 | tt | met on the schematic |
-| gain at 2 kHz of the transistor channel, design -0.264 dB within 0.2 dB | at least -0.464, at most -0.064 dB | -0.29 | ff_cold | met on the schematic |
+| gain at 2 kHz of the transistor channel, design -0.264 dB within 0.2 dB | at least -0.464, at most -0.064 dB | -0.28 | ff_cold | met on the schematic |
 | transistor prefilter, loss at 256 kHz against its low-frequency gain | at least 40 dB | 42.8 | ff_cold | met on the schematic |
 | transistor prefilter, low-frequency gain minus gain at 4 kHz | at least -0.1, at most 0.1 dB | 0.036 | ss_hot | met on the schematic |
-| transistor channel, 20 mV ripple over its 1 kHz differential output | at least 55 dB | 91 | ff_cold, no mismatch | met on the schematic |
-| transistor channel with mismatch, 20 mV ripple over its 1 kHz differential output | at least 55 dB | 65 | tt sample 10 | met on the schematic |
-| stretch goal of the specification | at least 70 dB | 91 | ff_cold, no mismatch | met on the schematic (stretch) |
-| stretch goal of the specification, on the mismatch seeds | at least 70 dB | 65.3 | tt sample 10 | missed on the schematic (stretch) |
+| transistor channel, 20 mV ripple over its 1 kHz differential output | at least 55 dB | 108 | ff_cold, no mismatch | met on the schematic |
+| transistor channel with mismatch, 20 mV ripple over its 1 kHz differential output | at least 55 dB | 66 | tt sample 10 | met on the schematic |
+| stretch goal of the specification | at least 70 dB | 108 | ff_cold, no mismatch | met on the schematic (stretch) |
+| stretch goal of the specification, on the mismatch seeds | at least 70 dB | 66.4 | tt sample 10 | missed on the schematic (stretch) |
 | estimate: .noise of the prefilter and OTAs plus computed sampled kT/C of every switched capacitor | at most 50 uVrms | 40 | ff_cold temp=125 | met on the schematic |
 | stretch goal of the specification, same estimate | at most 30 uVrms | 39.9 | ff_cold temp=125 | missed on the schematic (stretch) |
 | error model, 1 kHz at 1 Vpp differential, parameters from this corner's block runs | at most -66 dB | -95 | ss_hot | met on the schematic |
 | magnitude of model minus transistor channel gain at 2 kHz | at most 0.1 dB | 0.006 | tt | met on the schematic |
 | transistor channel with clock running, from the supply current averaged over whole clock periods | at most 0.9 mW | 0.46 | tt | met on the schematic |
-| worst residual at the end of a phase as a share of its step; 0.05 percent sits below the THD limit | at most 0.05 % | 0.034 | ff_cold | met on the schematic |
+| worst residual at the end of a phase as a share of its step; 0.05 percent sits below the THD limit | at most 0.05 % | 0.031 | ff_cold | met on the schematic |
 | phase margin of the Miller OTA's differential loop in the prefilter | at least 60 deg | 73 | ff_cold | met |
 | phase margin of the Miller OTA's common-mode loop | at least 45 deg | 81 | ff_cold | met |
 | phase margin of the first folded-cascode OTA's differential loop, worse phase | at least 60 deg | 87 | ff_cold | met on the schematic |
 | phase margin of the first folded-cascode OTA's common-mode loop | at least 45 deg | 53.8 | ss_hot | met on the schematic |
-| phase margin of the second folded-cascode OTA's differential loop, worse phase, with the 2 pF load | at least 60 deg | 88 | ff_cold | met on the schematic |
+| phase margin of the second folded-cascode OTA's differential loop, worse phase, with the 2 pF load | at least 60 deg | 87 | ff_cold | met on the schematic |
 | phase margin of the second folded-cascode OTA's common-mode loop | at least 45 deg | 86 | ss_cold | met on the schematic |
 | least gap between the two phases, at either edge | at least 5 ns | 8.8 | ff_cold | met on the schematic |
 | least lead of each early phase's falling edge over its phase's | at least 2 ns | 4.9 | ff_cold | met on the schematic |
@@ -89,16 +89,20 @@ figure, and the error model notes the model's figures beside the transistors'.
 | prefilter passband gain error of a 1 kHz tone after that late start | at least -0.1, at most 0.1 dB | -0.016 | ff_cold | met on the schematic |
 | least drain-source margin over vdsat of the Miller OTA's saturated devices | at least 50 mV | 94 | ss_cold vdd=1.6 | met on the schematic |
 | least drain-source margin over vdsat of the folded-cascode OTA's saturated devices | at least 50 mV | 125 | ss_cold vdd=1.6 | met on the schematic |
-| switch_settling at ff, 125 C and 1.62 V, found by the crossing runs | at most 0.05 % | 0.018 | ff_cold temp=125 vdd=1.62 | met on the schematic |
+| switch_settling at ff, 125 C and 1.62 V, found by the crossing runs | at most 0.05 % | 0.019 | ff_cold temp=125 vdd=1.62 | met on the schematic |
 | magnitude of model minus transistor channel gain at 4 kHz; 0.05 dB there is a corner shift of about 0.6 % | at most 0.05 dB | 0.004 | tt | met on the schematic |
+| -3 dB corner of the transistor channel at the divider's 2 kHz setting, 2 kHz within 3 % | at least 1940, at most 2060 Hz | 1997 | ff_cold | met on the schematic |
+| gain at 1 kHz at the 2 kHz setting, design -0.264 dB within 0.2 dB | at least -0.464, at most -0.064 dB | -0.28 | ff_cold | met on the schematic |
+| shortest high time of either phase with the divider acting, across its change of select | at least 1.85 us | 1.925 | ss_hot | met on the schematic |
+| sampling edges of the channel from reset on, less the periods that the divider's settings give | at least 0, at most 0 edges | 0 | every corner | met on the schematic |
 | largest on-resistance of switch_boot with its low-impedance side anywhere from 0.2 to 1.2 V | at most 500 ohm | 406 | ss_hot | met on the schematic |
-| -3 dB corner of the transistor channel with integrator1 extracted from its layout, 4 kHz within 3 percent | at least 3880, at most 4120 Hz | 3968 | ss_cold | met |
+| -3 dB corner of the transistor channel with integrator1 extracted from its layout, 4 kHz within 3 percent | at least 3880, at most 4120 Hz | 3990 | ss_hot | met |
 | 20 mV ripple at 1 kHz on vdd over the differential output, with integrator1 extracted | at least 55 dB | 84 | tt | met |
 | mean differential output with the inputs at rest, with integrator1 extracted | at least -1, at most 1 mV | 0.07 | tt | met |
 
 The two ripple rows marked no mismatch run the four corners without it. There the two halves cancel the
-ripple to the simulator's accuracy, so their 91 dB (ff_cold) is the symmetry of the netlist and not a
-rejection. The channel's rejection is the worst of the ten mismatch samples, 65 dB at tt sample 10, and the
+ripple to the simulator's accuracy, so their 108 dB (ff_cold) is the symmetry of the netlist and not a
+rejection. The channel's rejection is the worst of the ten mismatch samples, 66 dB at tt sample 10, and the
 channel with integrator1 extracted gives 84 dB at tt.
 
 The clock divider's rows were met in the same run. The figures below, with the counts of checks, are from
@@ -142,9 +146,10 @@ make check
 It runs the pytest checks of the measurement, noise, model and netlist code, draws and extracts integrator1 (`make layout`), runs
 `signoff run signoff/channel.toml` (the schematic channel) and `signoff run signoff/integrator1.toml` (DRC,
 LVS and extraction of integrator1, and the channel with the extracted integrator1) side by side, then prints
-`signoff/pending`. On 8 cores, one clean-clone run of `.ci/run` on 2026-12-25 (commit 6c2c612) took 3068 s
-(51 min) and 357.1 CPU-min, over the aim of 30 min and 200 CPU-min (Simulation time and accuracy of the channel
-benches, section CI time). By its CPU time the same work would take about 3 hours on two cores, past the two hours that a CI run may take.
+`signoff/pending`. On 8 cores, one clean-clone run of `.ci/run` on 2026-12-25 (commit 06d6dc3) took 2618 s
+(44 min) and 295.7 CPU-min, over the aim of 30 min and 200 CPU-min (Simulation time and accuracy of the channel
+benches, section CI time). By its CPU time the same work would take about 2.5 hours on two cores, past the two
+hours that a CI run may take.
 
 `make sim` runs the response bench at tt and prints the gains. `python3 -m sieve.edge_census DECK` counts the time
 steps and Newton iterations of a response deck that `signoff sim` wrote, over ten clock periods from 0.4 ms, and
