@@ -15,9 +15,9 @@ CH_CORES := $(shell n=$(CORES); echo $$(( n - (n / 8 > 0 ? n / 8 : 1) > 0 ? n - 
 
 BENCHES := response prefilter ripple settle noise clocks boot startup \
            loop_prefilter loop_integrator1 loop_integrator2 headroom_miller headroom_folded model agreement \
-           divider_channel
+           divider_channel distortion_prefilter
 
-.PHONY: all sim distortion divider-pulse divider-flow datasheet check test signoff signoff-channel signoff-integrator1 layout layout-png pending optable lock crossings $(BENCHES)
+.PHONY: all sim distortion divider-pulse ripple-paths divider-flow datasheet check test signoff signoff-channel signoff-integrator1 layout layout-png pending optable lock crossings $(BENCHES)
 
 all: check
 
@@ -28,15 +28,26 @@ $(BENCHES):
 sim:
 	$(SIGNOFF) sim $(CONFIG) response --corner tt
 
-# outside CI: the transistor channel's THD at tt (1 kHz, 1 Vpp differential) beside the error model's
+# outside CI: the transistor channel's THD (1 kHz, 1 Vpp differential) beside the error model's, split by block:
+# make distortion CORNER=ss_hot
 distortion:
 	mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) distortion model --corner tt | tee build/distortion_tt.txt
+	$(SIGNOFF) sim $(CONFIG) distortion model --corner $(CORNER) | tee build/distortion_$(CORNER).txt
 
 # outside CI: the divider bench at tt with sources of the logic's edges in place of the co-simulation
 divider-pulse:
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) divider_pulse --corner tt | tee build/divider_pulse_tt.txt
+
+# outside CI: one mismatch sample's ripple with vcm or vcmi freed of the ripple at one block at a time
+RIPPLE_SEED ?= 10
+RIPPLE_PATHS := plain prefilter_vcm biquad_vcm biquad_vcmi
+ripple-paths: $(addprefix ripple-path-,$(RIPPLE_PATHS))
+
+ripple-path-%:
+	mkdir -p build/ripple_paths
+	RIPPLE_PATH=$* RIPPLE_SEED=$(RIPPLE_SEED) $(SIGNOFF) sim $(CONFIG) ripple_paths --corner tt \
+		--out build/ripple_paths/$* > build/ripple_paths/$*.txt
 
 # the divider through the stock OpenROAD flow, and its netlist of kit cells for the channel benches
 divider-flow:

@@ -31,7 +31,7 @@ xnext outp outn loadp loadn sample cmnext vddnext vss next_stage
 
 .control
 set num_threads=1
-save v(loadp) v(loadn) v(sample) v(emfp) v(emfn)
+save v(loadp) v(loadn) v(sample) v(emfp) v(emfn) v(xdut.up) v(xdut.un) v(xdut.v1p) v(xdut.v1n)
 option klu
 * The record is 1024 samples (4 ms, four cycles of the tone) from 1.5 ms, some 25 time constants of the
 * channel's poles after the clock starts, so that what is left of the start lies far below the harmonics.
@@ -39,9 +39,12 @@ tran 200n 5.51m 1.45m
 let out = v(loadp) - v(loadn)
 let emf = v(emfp) - v(emfn)
 let clock = v(sample)
+* the prefilter's output and integrator1's, for the split by block
+let prefilter = v(xdut.up) - v(xdut.un)
+let integrator1 = v(xdut.v1p) - v(xdut.v1n)
 set wr_singlescale
 set wr_vecnames
-wrdata distortion.dat clock out emf
+wrdata distortion.dat clock out emf prefilter integrator1
 rusage time
 .endc
 .end

@@ -59,11 +59,40 @@ def ripple(folder):
 
 def distortion(folder):
     """THD of the transistor channel's held output, harmonics 2 to 10 as the error model counts them, with the
-    record's floor (its largest other bin) beside it, and the gain at the tone."""
-    _, _, samples = sampled(folder, "distortion", ["out", "emf"], DISTORTION_SAMPLES)
-    return {"thd_db": model.thd_db(samples["out"], DISTORTION_HZ, CLOCK_HZ),
-            "floor_db": model.floor_db(samples["out"], DISTORTION_HZ, CLOCK_HZ),
-            "gain_1k_db": model.gain_db(samples["out"], samples["emf"], DISTORTION_HZ, CLOCK_HZ)}
+    record's floor (its largest other bin) beside it, and the gain at the tone. The prefilter's output and
+    integrator1's held output, read at the same instants, give the same figures for the split by block."""
+    _, _, samples = sampled(folder, "distortion", ["out", "emf", "prefilter", "integrator1"], DISTORTION_SAMPLES)
+    figures = {"thd_db": model.thd_db(samples["out"], DISTORTION_HZ, CLOCK_HZ),
+               "floor_db": model.floor_db(samples["out"], DISTORTION_HZ, CLOCK_HZ),
+               "gain_1k_db": model.gain_db(samples["out"], samples["emf"], DISTORTION_HZ, CLOCK_HZ)}
+    for node in ("prefilter", "integrator1", "out"):
+        figures.update(harmonics(samples[node], node))
+    return figures
+
+
+def harmonics(samples, label):
+    """THD and the third and fifth harmonics of a record of the 1 kHz tone, in dB against the fundamental."""
+    figures = {f"thd_{label}_db": model.thd_db(samples, DISTORTION_HZ, CLOCK_HZ)}
+    fundamental = abs(measure.tone(samples, CLOCK_HZ, DISTORTION_HZ))
+    for order in (3, 5):
+        harmonic = abs(measure.tone(samples, CLOCK_HZ, order * DISTORTION_HZ))
+        figures[f"hd{order}_{label}_db"] = 20 * math.log10(max(harmonic, 1e-15) / fundamental)
+    return figures
+
+
+def distortion_prefilter(folder):
+    """THD and odd harmonics of the prefilter's continuous output at each tolerance of its deck, read at the
+    channel's sampling rate over four cycles from 1 ms."""
+    figures = {}
+    instants = 1e-3 + np.arange(DISTORTION_SAMPLES) / CLOCK_HZ
+    for tolerance in ("1e-4", "1e-5"):
+        table = measure.read_table(folder / f"distortion_prefilter_{tolerance}.dat", ["time", "out", "emf"])
+        out = measure.at_times(table["time"], table["out"], instants)
+        emf = measure.at_times(table["time"], table["emf"], instants)
+        label = tolerance.replace("-", "m")
+        figures.update(harmonics(out, label))
+        figures[f"gain_1k_{label}_db"] = model.gain_db(out, emf, DISTORTION_HZ, CLOCK_HZ)
+    return figures
 
 
 def high_times(time, wave, level):
@@ -125,7 +154,8 @@ def settle(folder, changes=None):
     return figures | {"steps_judged": len(residuals), "error_pct": worst_value}
 
 
-BENCHES = {"response": response, "ripple": ripple, "settle": settle, "distortion": distortion}
+BENCHES = {"response": response, "ripple": ripple, "settle": settle, "distortion": distortion,
+           "distortion_prefilter": distortion_prefilter}
 
 
 def main(argv):
