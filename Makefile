@@ -32,7 +32,7 @@ sim:
 # make distortion CORNER=ss_hot
 distortion:
 	mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) distortion model --corner $(CORNER) | tee build/distortion_$(CORNER).txt
+	$(SIGNOFF) sim $(CONFIG) distortion model --corner $(CORNER) --out build/distortion_$(CORNER) | tee build/distortion_$(CORNER).txt
 
 # outside CI: the divider bench at tt with sources of the logic's edges in place of the co-simulation
 divider-pulse:
@@ -41,7 +41,10 @@ divider-pulse:
 
 # outside CI: one mismatch sample's ripple with vcm or vcmi freed of the ripple at one block at a time
 RIPPLE_SEED ?= 10
-RIPPLE_PATHS := plain prefilter_vcm biquad_vcm biquad_vcmi
+RIPPLE_PATHS := plain plain_probe prefilter_vcm biquad_vcm biquad_vcmi phases_supply prefilter_supply \
+                bias_mirror_supply integrator_ota_supply integrator_switch_supply \
+                phases_supply_next_ripple int1_phases_clean int2_phases_clean early_phases_clean main_phases_clean \
+                amplitude_clean int1_amplitude_clean int2_amplitude_clean
 ripple-paths: $(addprefix ripple-path-,$(RIPPLE_PATHS))
 
 ripple-path-%:

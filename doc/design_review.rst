@@ -97,9 +97,9 @@ last column names the bench, test or run that covers it, or says that it is not 
      - Channel dead for a long start, or at ss_cold.
      - The left plates keep their reset to vcm. Where vcm's ripple is the mismatch ripple's path, the fix is a
        quieter reference, not another reset.
-     - startup bench and every channel row at every corner, with the reset to vcm as drawn. The ripple
-       diagnostic runs that show which path carries the mismatch ripple are not built yet
-       (``signoff/pending``).
+     - startup bench and every channel row at every corner, with the reset to vcm as drawn; the ripple
+       diagnostic runs (``make ripple-paths``, supply ripple notes), which put the worst sample's ripple on
+       the clock generator's supply and not on vcm's reset
    * - S2
      - Co-simulating the divider, an adc_bridge with in_low below in_high hands Icarus an unknown on every slow
        edge of the master clock, and the kit's flip-flop model then stays at x. The dac_bridge's default high
@@ -126,5 +126,7 @@ last column names the bench, test or run that covers it, or says that it is not 
      - The fix for ripple with mismatch could go to the wrong path.
      - Two diagnostic runs of the worst sample, with vcm free of ripple at the prefilter only and at the biquad
        only, before anything is changed.
-     - not built yet (``signoff/pending``). ripple_rejection_mismatch_stretch on the ten samples read
-       65.3 dB against 70 dB in the clean-clone run of commit 6c2c612 (schematic), listed as a stretch miss.
+     - the ripple diagnostic runs (``make ripple-paths``, supply ripple notes): vcm at the prefilter and at the
+       biquad carries about 4 uV each of sample 10's 9.6 uV, and the clock generator's supply the most. The fix
+       is not made yet, and ripple_rejection_mismatch_stretch reads 66.4 dB against 70 dB in the clean-clone
+       run of commit 06d6dc3 (``signoff/pending``).

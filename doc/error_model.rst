@@ -283,3 +283,72 @@ below -134 dB), so the channel's halves are balanced, and they sit some 20 dB ab
 prefilter is linear and its switches are ideal, and we expect the difference to lie there (the prefilter's
 resistors and Miller OTA, the switches' charge), but the run was not split further. Both readings are far
 inside the limit of -66 dB. The run at the default reltol is kept in the table as the failure that it was.
+
+THD split by block
+~~~~~~~~~~~~~~~~~~
+
+The distortion bench now also saves the prefilter's output (up, un) and integrator1's (v1p, v1n), and reads
+their harmonics at the same instants as the held output. ``make distortion_prefilter`` runs the prefilter alone,
+loaded by plain capacitors of Cin's size, with the same tone at reltol 1e-4 and then 1e-5. Runs of 2026-12-25 on
+the schematic (``make distortion CORNER=tt`` and ``CORNER=ss_hot`` beside each other, 4269 and 4019 s of CPU,
+and ``make distortion_prefilter CORNER=tt``, 5 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Where
+     - THD, tt
+     - Third, tt
+     - Fifth, tt
+     - THD, ss_hot
+     - Third, ss_hot
+     - Fifth, ss_hot
+   * - Prefilter alone, reltol 1e-4 and 1e-5
+     - -123.0
+     - -123.0
+     - -152.0
+     - not run
+     - not run
+     - not run
+   * - Prefilter's output in the channel
+     - -90.2
+     - -90.7
+     - -102.0
+     - -95.6
+     - -95.7
+     - -113.0
+   * - integrator1's output
+     - -89.4
+     - -89.5
+     - -114.7
+     - -90.3
+     - -90.5
+     - -105.7
+   * - Channel output
+     - -94.6
+     - -94.9
+     - -113.6
+     - -91.0
+     - -91.2
+     - -104.7
+   * - Model, channel output
+     - -114.3
+     -
+     -
+     - -95.5
+     -
+     -
+
+The channel output reads -94.6 dB at tt where the run before the divider work read -93.3 dB (table above),
+with integrator2's OTA now carrying its wiring. The prefilter alone is linear to -123 dB at both tolerances,
+while its output in the channel already carries a third harmonic of -90.7 dB at tt. Its resistors are linear in
+the kit's model (the voltage coefficients are commented out there), so the third harmonic comes with the
+switched load: integrator1's Cin, reset to vcm, takes a charge in proportion to the signal from the prefilter at
+the start of every sampling phase, and the Miller OTA's answer to that kick is what the bench reads. At ss_hot
+integrator1's output carries more than the prefilter's, so there the integrators' OTAs, whose gain falls with
+swing, add their own share, which the model already holds (-95.5 dB against -91.0 dB).
+
+The mechanism is not settled yet. The channel at reltol 1e-5, which the split needs before its reading counts
+as the circuit's, was not run (about four times the hour of CPU at 1e-4), the kick was not modelled, and the
+model's THD at tt stays 20 dB below the transistors' (``signoff/pending``). Both readings are far inside the
+limit of -66 dB.

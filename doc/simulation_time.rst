@@ -325,6 +325,11 @@ After the second round below, clean-clone runs of ``.ci/run`` (empty HOME, 8 cor
      - 295.7 min
      - the divider bench at four corners (25.5 min), integrator2's OTA with its wiring
 
+The run of 06d6dc3 spent 295.7 CPU-min where 6c2c612 spent 357.1, with four more channel runs. Most of the
+difference is the machine's. The response decks of the two runs at tt, run side by side afterwards with ngspice
+directly (2026-12-25), took 443,862 and 438,492 Newton iterations and 392 and 412 s, where the two clean-clone
+runs had given them 556 and 342 s.
+
 The ngspice runs of 8fbec9d add up to 232 CPU-min by their own cpu_s, and the agreement runs of 370123a
 add 18 CPU-min to that. Both aims are still missed, and
 the row stays in signoff/pending. Three rounds of cuts are recorded here (trtol and record lengths with

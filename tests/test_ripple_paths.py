@@ -28,9 +28,27 @@ def test_the_biquad_takes_the_quiet_vcmi():
     assert "0.15 * (v(vdd) - v(vdd_clean))" in text
 
 
-def test_the_plain_copy_adds_no_source():
-    text = ripple_paths.channel_copy(CHANNEL, ripple_paths.VARIANTS["plain"])
-    assert "_quiet" not in text
+def test_the_plain_copy_adds_no_source_and_the_probe_one_alone():
+    assert "_quiet" not in ripple_paths.channel_copy(CHANNEL, ripple_paths.VARIANTS["plain"])
+    text = ripple_paths.channel_copy(CHANNEL, ripple_paths.VARIANTS["plain_probe"])
+    assert text.count("vcm_quiet") == 2 and "bvcm_quiet vcm_quiet vss" in text
+
+
+BLOCK = """.subckt integrator1 inp inn outp outn vcm ibias vdd vss
+xnetwork inp inn outp outn sump sumn vcm vdd vss integrator1_network
+xota sump sumn outp outn ibias vdd vss ota_folded
+.ends integrator1
+"""
+
+
+def test_a_block_copy_moves_one_instance_to_the_clean_supply():
+    text = ripple_paths.block_copy(BLOCK, "integrator1", {"xota": {"vdd": "vdd_clean"}})
+    assert text.startswith(".subckt integrator1_paths inp inn outp outn vcm ibias vdd vss vdd_clean\n")
+    assert "xota sump sumn outp outn ibias vdd_clean vss ota_folded" in text
+    assert "xnetwork inp inn outp outn sump sumn vcm vdd vss integrator1_network" in text
+    assert text.rstrip().endswith(".ends integrator1_paths")
+    channel = ripple_paths.channel_copy(CHANNEL, {"blocks": {("integrator1", "integrator1"): {}}})
+    assert "xint1 up un outp outn v1p v1n p1 vcm vcmi ibf1 vdd vss vdd_clean integrator1_paths" in channel
 
 
 def test_a_missing_instance_or_net_fails():

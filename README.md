@@ -57,7 +57,8 @@ below a tenth of its distance to the limit. Both configurations ended in SIGNOFF
 the two stretch rows that were missed gate nothing and stand in `signoff/pending`. integrator1 measures
 227,523 um2 with 13,864 fF of extracted wiring, and the layout notes compare the corner, schematic against
 extracted, at every corner. The datasheet (`doc/datasheet.rst`) gives minimum, typical and maximum of each
-figure, and the error model notes the model's figures beside the transistors'.
+figure (the ripple lines their worst alone), and the error model notes the model's figures beside the
+transistors'.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -121,8 +122,8 @@ The channel clocked by the divider, with the divider's netlist running as logic 
 its output cell as transistors, is signed off at every corner by the rows of the 2 kHz setting in the table
 above (clock divider notes).
 
-Outside CI, `make distortion` runs the transistor channel at tt with the THD case's tone: -93.3 dB, beside
--114.3 dB from the model (error model notes, section THD from the transistors).
+Outside CI, `make distortion` runs the transistor channel with the THD case's tone: -94.6 dB at tt and
+-91.0 dB at ss_hot, beside -114.3 and -95.5 dB from the model (error model notes, section THD split by block).
 
 ## Set-up and test
 
@@ -162,7 +163,10 @@ outside CI, runs the transistor channel's THD at tt beside the model's (about an
 run folders. `make divider-flow` runs the clock divider through the stock OpenROAD flow (its netlist of kit
 cells is committed as `cells/clock_divider.spice`), and `make divider-pulse` runs the divider bench at tt with
 sources of the same edges in place of the logic, for comparison (clock divider notes). The divider bench
-needs iverilog and vvp (Icarus 13) and ngspice's `ivlng` library for d_cosim.
+needs iverilog and vvp (Icarus 13) and ngspice's `ivlng` library for d_cosim. `make ripple-paths` runs the
+ripple bench on the worst mismatch sample with one path of the supply ripple taken away at a time (supply
+ripple notes), `make distortion CORNER=ss_hot` runs the THD case at another corner, and `make
+distortion_prefilter` runs the prefilter alone with it, all outside CI.
 
 ## Layout of the repository
 
