@@ -15,7 +15,7 @@ CH_CORES := $(shell n=$(CORES); echo $$(( n - (n / 8 > 0 ? n / 8 : 1) > 0 ? n - 
 
 BENCHES := response prefilter ripple settle noise clocks boot startup \
            loop_prefilter loop_integrator1 loop_integrator2 headroom_miller headroom_folded model agreement \
-           divider_channel distortion_prefilter
+           divider_channel distortion_prefilter distortion_tight
 
 .PHONY: all sim distortion divider-pulse ripple-paths divider-flow datasheet check test signoff signoff-channel signoff-integrator1 layout layout-png pending optable lock crossings $(BENCHES)
 

@@ -57,11 +57,11 @@ def ripple(folder):
             "offset_mv": 1e3 * float(np.mean(samples["out"]))}
 
 
-def distortion(folder):
+def distortion(folder, count=DISTORTION_SAMPLES):
     """THD of the transistor channel's held output, harmonics 2 to 10 as the error model counts them, with the
     record's floor (its largest other bin) beside it, and the gain at the tone. The prefilter's output and
     integrator1's held output, read at the same instants, give the same figures for the split by block."""
-    _, _, samples = sampled(folder, "distortion", ["out", "emf", "prefilter", "integrator1"], DISTORTION_SAMPLES)
+    _, _, samples = sampled(folder, "distortion", ["out", "emf", "prefilter", "integrator1"], count)
     figures = {"thd_db": model.thd_db(samples["out"], DISTORTION_HZ, CLOCK_HZ),
                "floor_db": model.floor_db(samples["out"], DISTORTION_HZ, CLOCK_HZ),
                "gain_1k_db": model.gain_db(samples["out"], samples["emf"], DISTORTION_HZ, CLOCK_HZ)}
