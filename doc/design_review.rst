@@ -99,7 +99,7 @@ last column names the bench, test or run that covers it, or says that it is not 
        quieter reference, not another reset.
      - startup bench and every channel row at every corner, with the reset to vcm as drawn; the ripple
        diagnostic runs (``make ripple-paths``, supply ripple notes), which put the worst sample's ripple on
-       the clock generator's supply and not on vcm's reset
+       the timing of the phase edges and not on vcm's reset
    * - S2
      - Co-simulating the divider, an adc_bridge with in_low below in_high hands Icarus an unknown on every slow
        edge of the master clock, and the kit's flip-flop model then stays at x. The dac_bridge's default high
@@ -127,6 +127,7 @@ last column names the bench, test or run that covers it, or says that it is not 
      - Two diagnostic runs of the worst sample, with vcm free of ripple at the prefilter only and at the biquad
        only, before anything is changed.
      - the ripple diagnostic runs (``make ripple-paths``, supply ripple notes): vcm at the prefilter and at the
-       biquad carries about 4 uV each of sample 10's 9.6 uV, and the clock generator's supply the most. The fix
+       biquad carries about 4 uV each of sample 10's 9.6 uV, and the timing of the phase edges, which moves with
+       vdd, the most. The fix
        is not made yet, and ripple_rejection_mismatch_stretch reads 66.4 dB against 70 dB in the clean-clone
        run of commit 06d6dc3 (``signoff/pending``).

@@ -95,7 +95,32 @@ bootstraps' own supply carry under 1 uV each. The path is the clock generator's 
 on the clean supply, sample 10 reads 81.3 dB. The bench's next stage samples with the phase `sample`, but giving
 it back the rippling amplitude changed nothing (82.6 dB), so the path lies in the channel's own switches.
 
-Which property of the phases carries it was looked at in two ways, and neither split is clean:
+Which property of the phases carries it was settled by splitting clock_phases itself (a copy of it with some of
+its devices on the clean supply, same devices in the same order, the same runs on 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - On the clean supply
+     - rejection_db
+     - Output, uV
+     - Part removed, uV (real, imaginary)
+     - Size, uV
+   * - the eight output drivers (the phases' swing)
+     - 63.79
+     - 12.93
+     - -3.00, +1.54
+     - 3.37
+   * - everything before them (input buffer, NOR gates, delay lines, predrivers: the timing of the edges)
+     - 82.88
+     - 1.44
+     - +9.73, -4.91
+     - 10.90
+
+With the timing stages alone on the clean supply, sample 10 reads 82.9 dB, as with the whole generator there.
+The ripple therefore reaches the output through the timing of the phase edges, which the delay lines set and
+which moves with vdd, and not through the phases' swing, which works slightly against it. Two earlier splits
+pointed the same way but were not clean:
 
 - Phases from a second clock_phases on the clean supply, placed at the end of the deck so that the sample's draw
   is kept, into integrator1 alone, integrator2 alone, the early phases alone or the main phases alone. The parts
@@ -109,16 +134,18 @@ Which property of the phases carries it was looked at in two ways, and neither s
   its edges, which moves with vdd. The sources also take the integrators' load off the generator, which
   changes its edges, so this reading is a lead, not a result.
 
-The 18 runs took 570 to 904 s of CPU each, seven or eight at a time. One more variant, which fed the next stage
+The 20 runs took 570 to 907 s of CPU each, seven to ten at a time. One more variant, which fed the next stage
 a copy of sample rescaled to the clean amplitude, stopped with a time step too small at the clock's start. It
 was dropped for the last row of the table, which asks the same question the other way round.
 
 Not done yet
 ------------
 
-The fix is still open: the clock generator's timing (or the phases' swing) would have to become independent of
-vdd, for instance with delays set by the bias current in place of inverter chains, or the generator would need a
-supply of its own that is quiet at 1 kHz. An RC filter in the generator's supply was ruled out on paper,
+The fix is still open. The edges' timing would have to become independent of vdd, for instance with delays set by
+the bias current against a threshold that does not follow vdd, or the timing stages (some 30 small devices)
+would need a supply of their own that is quiet at 1 kHz. Which interval matters (the gap between the phases,
+or the lead of the early phases) was not split further, and a current-starved inverter would only halve the
+delay's dependence on vdd, because its switching threshold still follows vdd. An RC filter in the generator's supply was ruled out on paper,
 because a pole low enough to act at 1 kHz (some 1.6 ms) would also hold the generator off for milliseconds after
 power-up and drop tens of millivolts across its resistor. No change was tried in the circuit, and the stretch
 row on the samples stays missed (``signoff/pending``).

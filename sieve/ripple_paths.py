@@ -31,6 +31,11 @@ SHARE = {"vcm": 0.5, "vcmi": 0.15}
 
 PHASES = ["p1", "p1b", "p1e", "p1eb", "sample", "p2b", "p2e", "p2eb"]
 
+DRIVERS = [f"x{edge}{phase}_{device}" for phase in (1, 2) for edge in ("early", "late") for device in ("dp", "bp")]
+TIMING = ["xinvert_p", "xbuffer_p"] + [name for phase in (1, 2) for name in (
+    [f"xnor{phase}_pa", f"xnor{phase}_pb"] + [f"xdelay{phase}_{stage}p" for stage in range(1, 7)]
+    + [f"x{edge}{phase}_{device}" for edge in ("early", "late") for device in ("ap", "tn", "tp")])]
+
 # What each variant moves. Channel: pins of cells/channel.spice's instances that go to a quiet copy of vcm or vcmi,
 # or to the clean supply. Blocks: pins of instances inside one block's subcircuit that go to the clean supply,
 # in a copy of that block with a port vdd_clean. Every copy keeps its devices in their order, so that the
@@ -64,10 +69,16 @@ VARIANTS = {
     "amplitude_clean": {"scaled_phases": {"xint1": PHASES, "xint2": PHASES}},
     "int1_amplitude_clean": {"scaled_phases": {"xint1": PHASES}},
     "int2_amplitude_clean": {"scaled_phases": {"xint2": PHASES}},
+    # clock_phases split: its eight output drivers alone on the clean supply (the phases' swing), or all the rest
+    # (the timing of their edges)
+    "phase_drivers_clean": {"blocks": {("clock_phases", "clock_phases"): {
+        name: {"vdd": "vdd_clean"} for name in DRIVERS}}},
+    "phase_timing_clean": {"blocks": {("clock_phases", "clock_phases"): {
+        name: {"vdd": "vdd_clean"} for name in TIMING}}},
 }
 # the next stage's sample, rescaled from the level that the phases swing to
 SAMPLE_LEVEL = {"phases_supply_next_ripple": "v(vdd_dc)"}
-CHANNEL_INSTANCES = {"bias_tree": "xbias", "integrator1": "xint1", "integrator2": "xint2"}
+CHANNEL_INSTANCES = {"bias_tree": "xbias", "integrator1": "xint1", "integrator2": "xint2", "clock_phases": "xphases"}
 
 
 class PathError(Exception):
