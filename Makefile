@@ -44,7 +44,8 @@ RIPPLE_SEED ?= 10
 RIPPLE_PATHS := plain plain_probe prefilter_vcm biquad_vcm biquad_vcmi phases_supply prefilter_supply \
                 bias_mirror_supply integrator_ota_supply integrator_switch_supply \
                 phases_supply_next_ripple int1_phases_clean int2_phases_clean early_phases_clean main_phases_clean \
-                amplitude_clean int1_amplitude_clean int2_amplitude_clean phase_drivers_clean phase_timing_clean
+                amplitude_clean int1_amplitude_clean int2_amplitude_clean phase_drivers_clean phase_timing_clean \
+                phase_common_timing_clean phase_late_timing_clean
 ripple-paths: $(addprefix ripple-path-,$(RIPPLE_PATHS))
 
 ripple-path-%:

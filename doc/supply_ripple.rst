@@ -116,10 +116,22 @@ its devices on the clean supply, same devices in the same order, the same runs o
      - 1.44
      - +9.73, -4.91
      - 10.90
+   * - what every edge of a phase goes through (input buffer, NOR gate, delay stages 1 to 4, early predrivers)
+     - 82.93
+     - 1.43
+     - +9.70, -5.05
+     - 10.94
+   * - what the late edges add (delay stages 5 and 6, late predrivers)
+     - 66.25
+     - 9.74
+     - -0.25, -0.10
+     - 0.27
 
 With the timing stages alone on the clean supply, sample 10 reads 82.9 dB, as with the whole generator there.
 The ripple therefore reaches the output through the timing of the phase edges, which the delay lines set and
-which moves with vdd, and not through the phases' swing, which works slightly against it. Two earlier splits
+which moves with vdd, and not through the phases' swing, which works slightly against it. Within the timing
+stages it is the part that every edge of a phase goes through, which sets the non-overlap gaps, and not the
+lead of the early phases over the late ones. Two earlier splits
 pointed the same way but were not clean:
 
 - Phases from a second clock_phases on the clean supply, placed at the end of the deck so that the sample's draw
@@ -134,7 +146,8 @@ pointed the same way but were not clean:
   its edges, which moves with vdd. The sources also take the integrators' load off the generator, which
   changes its edges, so this reading is a lead, not a result.
 
-The 20 runs took 570 to 907 s of CPU each, seven to ten at a time. One more variant, which fed the next stage
+The 22 runs took 570 to 994 s of CPU each, seven to eleven at a time. ``make ripple-paths`` runs them all, some four
+hours of CPU. One more variant, which fed the next stage
 a copy of sample rescaled to the clean amplitude, stopped with a time step too small at the clock's start. It
 was dropped for the last row of the table, which asks the same question the other way round.
 
@@ -143,9 +156,10 @@ Not done yet
 
 The fix is still open. The edges' timing would have to become independent of vdd, for instance with delays set by
 the bias current against a threshold that does not follow vdd, or the timing stages (some 30 small devices)
-would need a supply of their own that is quiet at 1 kHz. Which interval matters (the gap between the phases,
-or the lead of the early phases) was not split further, and a current-starved inverter would only halve the
-delay's dependence on vdd, because its switching threshold still follows vdd. An RC filter in the generator's supply was ruled out on paper,
+would need a supply of their own that is quiet at 1 kHz. The stages that matter are the input buffer, the NOR gates,
+the first four delay stages and the early predrivers. How the gaps' movement with vdd (not measured) becomes
+a differential error was not found, and a current-starved inverter would only halve the delay's
+dependence on vdd, because its switching threshold still follows vdd. An RC filter in the generator's supply was ruled out on paper,
 because a pole low enough to act at 1 kHz (some 1.6 ms) would also hold the generator off for milliseconds after
 power-up and drop tens of millivolts across its resistor. No change was tried in the circuit, and the stretch
 row on the samples stays missed (``signoff/pending``).

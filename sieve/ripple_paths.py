@@ -35,6 +35,7 @@ DRIVERS = [f"x{edge}{phase}_{device}" for phase in (1, 2) for edge in ("early", 
 TIMING = ["xinvert_p", "xbuffer_p"] + [name for phase in (1, 2) for name in (
     [f"xnor{phase}_pa", f"xnor{phase}_pb"] + [f"xdelay{phase}_{stage}p" for stage in range(1, 7)]
     + [f"x{edge}{phase}_{device}" for edge in ("early", "late") for device in ("ap", "tn", "tp")])]
+LATE = re.compile(r"xdelay\d_[56]p|xlate\d_")
 
 # What each variant moves. Channel: pins of cells/channel.spice's instances that go to a quiet copy of vcm or vcmi,
 # or to the clean supply. Blocks: pins of instances inside one block's subcircuit that go to the clean supply,
@@ -75,6 +76,12 @@ VARIANTS = {
         name: {"vdd": "vdd_clean"} for name in DRIVERS}}},
     "phase_timing_clean": {"blocks": {("clock_phases", "clock_phases"): {
         name: {"vdd": "vdd_clean"} for name in TIMING}}},
+    # the timing stages split again: what every edge of a phase goes through (input buffer, NOR gate, delay
+    # stages 1 to 4, early predrivers), or what only the late edges add (stages 5 and 6, late predrivers)
+    "phase_common_timing_clean": {"blocks": {("clock_phases", "clock_phases"): {
+        name: {"vdd": "vdd_clean"} for name in TIMING if not LATE.match(name)}}},
+    "phase_late_timing_clean": {"blocks": {("clock_phases", "clock_phases"): {
+        name: {"vdd": "vdd_clean"} for name in TIMING if LATE.match(name)}}},
 }
 # the next stage's sample, rescaled from the level that the phases swing to
 SAMPLE_LEVEL = {"phases_supply_next_ripple": "v(vdd_dc)"}
