@@ -324,6 +324,11 @@ After the second round below, clean-clone runs of ``.ci/run`` (empty HOME, 8 cor
      - 2618 s
      - 295.7 min
      - the divider bench at four corners (25.5 min), integrator2's OTA with its wiring
+   * - 2026-12-25, commit 2e21357
+     - 3818 s
+     - 361.6 min
+     - the same benches, sharing the machine with one to four diagnostic runs outside CI, so not a measure of
+       its cost; every figure of both sign-offs equal to those of 06d6dc3
 
 The run of 06d6dc3 spent 295.7 CPU-min where 6c2c612 spent 357.1, with four more channel runs. Most of the
 difference is the machine's. The response decks of the two runs at tt, run side by side afterwards with ngspice
