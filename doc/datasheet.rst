@@ -164,9 +164,10 @@ sampling capacitors gives half of the noise power, the prefilter a fifth and the
 
 THD against input level from the error model. At 1 Vpp the worst corner, ss_hot, stays 29 dB inside the
 limit, and it reaches the limit near 1.6 Vpp, where the OTAs' gain has fallen with swing. The transistor
-channel at tt reads -93 dB at 1 Vpp (``make distortion``, schematic, reltol 1e-4), 21 dB above the model,
-because the model takes the prefilter and the switches as linear. The model's SNR with that tone, over
-20 Hz to 4 kHz, is 80.1 to 82.5 dB over the corners.
+channel at tt reads -94 dB at 1 Vpp (``make distortion`` and ``make distortion_tight``, schematic, reltol 1e-4
+and 1e-5, 2026-12-25), 20 dB above the model, and most of it arises in the integrators, in a way that the
+model does not hold yet (error model notes). The model's SNR with that tone, over 20 Hz to 4 kHz, is 80.1 to
+82.5 dB over the corners.
 
 .. image:: datasheet_ripple_seeds.png
 

@@ -340,15 +340,41 @@ and ``make distortion_prefilter CORNER=tt``, 5 s):
      -
 
 The channel output reads -94.6 dB at tt where the run before the divider work read -93.3 dB (table above),
-with integrator2's OTA now carrying its wiring. The prefilter alone is linear to -123 dB at both tolerances,
-while its output in the channel already carries a third harmonic of -90.7 dB at tt. Its resistors are linear in
-the kit's model (the voltage coefficients are commented out there), so the third harmonic comes with the
-switched load: integrator1's Cin, reset to vcm, takes a charge in proportion to the signal from the prefilter at
-the start of every sampling phase, and the Miller OTA's answer to that kick is what the bench reads. At ss_hot
-integrator1's output carries more than the prefilter's, so there the integrators' OTAs, whose gain falls with
-swing, add their own share, which the model already holds (-95.5 dB against -91.0 dB).
+with integrator2's OTA now carrying its wiring. The prefilter alone is linear to -123 dB at both tolerances
+(its resistors are linear in the kit's model, whose voltage coefficients are commented out), while at reltol
+1e-4 its output in the channel carries a third harmonic of -90.7 dB at tt.
 
-The mechanism is not settled yet. The channel at reltol 1e-5, which the split needs before its reading counts
-as the circuit's, was not run (about four times the hour of CPU at 1e-4), the kick was not modelled, and the
-model's THD at tt stays 20 dB below the transistors' (``signoff/pending``). Both readings are far inside the
-limit of -66 dB.
+That reading did not hold at a tighter tolerance. ``make distortion_tight`` runs the same deck at reltol 1e-5
+over the first cycle of the record (256 samples from 1.5 ms, 4281 s of CPU at tt, 2026-12-25), and the run at
+1e-4 read over the same cycle gives the left column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - THD at tt, first cycle
+     - reltol 1e-4
+     - reltol 1e-5
+     - Third harmonic, 1e-5
+   * - Prefilter's output in the channel
+     - -90.2
+     - -98.2
+     - -98.3
+   * - integrator1's output
+     - -89.3
+     - -92.2
+     - -92.2
+   * - Channel output
+     - -94.6
+     - -93.8
+     - -93.9
+
+The channel output agrees within 0.8 dB, so its THD of about -94 dB is the circuit's. The two inner nodes do not
+agree within 2 dB, so their readings at 1e-4 are partly the time step's, and the split is only settled at 1e-5.
+There the prefilter's output carries a third harmonic of -98.3 dB, which the biquad passes at about -99.5 dB, and
+integrator1's output -92.2 dB, so most of the output's third harmonic arises in the integrators, not in the
+prefilter. At ss_hot integrator1's output carries more than the prefilter's at 1e-4 as well, and there the
+integrators' OTAs, whose gain falls with swing, add a share that the model holds (-95.5 dB against -91.0 dB).
+
+The mechanism is not settled yet. Which part of the integrators (the OTAs' gain over the swing, the switches'
+charge, a junction's capacitance) gives the third harmonic at tt was not split at 1e-5, and the model's THD at tt
+stays 20 dB below the transistors' (``signoff/pending``). Both readings are far inside the limit of -66 dB.
