@@ -329,6 +329,10 @@ After the second round below, clean-clone runs of ``.ci/run`` (empty HOME, 8 cor
      - 361.6 min
      - the same benches, sharing the machine with one to four diagnostic runs outside CI, so not a measure of
        its cost; every figure of both sign-offs equal to those of 06d6dc3
+   * - 2026-12-25, commit 643a1ed
+     - 2862 s
+     - 327.1 min
+     - the same benches alone on the machine (the commits since 06d6dc3 add notes and runs outside CI)
 
 The run of 06d6dc3 spent 295.7 CPU-min where 6c2c612 spent 357.1, with four more channel runs. Most of the
 difference is the machine's. The response decks of the two runs at tt, run side by side afterwards with ngspice

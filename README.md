@@ -148,8 +148,8 @@ It runs the pytest checks of the measurement, noise, model and netlist code, dra
 `signoff run signoff/channel.toml` (the schematic channel) and `signoff run signoff/integrator1.toml` (DRC,
 LVS and extraction of integrator1, and the channel with the extracted integrator1) side by side, then prints
 `signoff/pending`. On 8 cores, one clean-clone run of `.ci/run` on 2026-12-25 (commit 06d6dc3) took 2618 s
-(44 min) and 295.7 CPU-min, over the aim of 30 min and 200 CPU-min (Simulation time and accuracy of the channel
-benches, section CI time). By its CPU time the same work would take about 2.5 hours on two cores, past the two
+(44 min) and 295.7 CPU-min, and the same work at commit 643a1ed 2862 s and 327.1 CPU-min, over the aim of
+30 min and 200 CPU-min (Simulation time and accuracy of the channel benches, section CI time). By its CPU time the same work would take about 2.5 hours on two cores, past the two
 hours that a CI run may take.
 
 `make sim` runs the response bench at tt and prints the gains. `python3 -m sieve.edge_census DECK` counts the time
