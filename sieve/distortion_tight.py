@@ -37,8 +37,7 @@ def main():
     except (OSError, model_blocks.BlockError, measure.MeasureError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(found)
     return 0
 
 

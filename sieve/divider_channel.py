@@ -271,8 +271,7 @@ def main(argv):
     except (OSError, BenchError, model_blocks.BlockError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(found)
     return 0
 
 

@@ -132,3 +132,9 @@ def cpu_seconds(log_text):
     if not found:
         raise MeasureError("the log has no analysis time")
     return sum(float(value) for value in found)
+
+
+def print_figures(figures):
+    """A bench's figures as 'name = value' lines, which the sign-off reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
