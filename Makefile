@@ -41,17 +41,20 @@ divider-pulse:
 
 # outside CI: one mismatch sample's ripple with vcm or vcmi freed of the ripple at one block at a time
 RIPPLE_SEED ?= 10
+RIPPLE_OUT ?= build/ripple_paths
 RIPPLE_PATHS := plain plain_probe prefilter_vcm biquad_vcm biquad_vcmi phases_supply prefilter_supply \
                 bias_mirror_supply integrator_ota_supply integrator_switch_supply \
                 phases_supply_next_ripple int1_phases_clean int2_phases_clean early_phases_clean main_phases_clean \
                 amplitude_clean int1_amplitude_clean int2_amplitude_clean phase_drivers_clean phase_timing_clean \
-                phase_common_timing_clean phase_late_timing_clean
+                phase_common_timing_clean phase_late_timing_clean phase_early_predrivers_clean \
+                phase_delay_path_clean phase1_chain_clean phase2_chain_clean phase_early_drivers_clean
 ripple-paths: $(addprefix ripple-path-,$(RIPPLE_PATHS))
 
+# the same at other tolerances: make ripple-path-plain RIPPLE_OPTIONS="reltol=1e-5 trtol=7 chgtol=1e-13" RIPPLE_OUT=...
 ripple-path-%:
-	mkdir -p build/ripple_paths
-	RIPPLE_PATH=$* RIPPLE_SEED=$(RIPPLE_SEED) $(SIGNOFF) sim $(CONFIG) ripple_paths --corner tt \
-		--out build/ripple_paths/$* > build/ripple_paths/$*.txt
+	mkdir -p $(RIPPLE_OUT)
+	RIPPLE_PATH=$* RIPPLE_SEED=$(RIPPLE_SEED) RIPPLE_OPTIONS="$(RIPPLE_OPTIONS)" $(SIGNOFF) sim $(CONFIG) ripple_paths \
+		--corner tt --out $(RIPPLE_OUT)/$* > $(RIPPLE_OUT)/$*.txt
 
 # the divider through the stock OpenROAD flow, and its netlist of kit cells for the channel benches
 divider-flow:

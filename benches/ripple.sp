@@ -22,9 +22,10 @@ vnext vddnext 0 pwl(0 0 20u {vdd})
 vnextcm cmnext 0 {vdd/2}
 xnext outp outn loadp loadn sample cmnext vddnext vss next_stage
 
-* The offset and ripple of a mismatch sample are charge balances over hundreds of periods, and at the
-* default tolerances they follow the time step (simulation time notes).
-.options reltol=1e-4 trtol=15 chgtol=1e-13
+* The offset and ripple of a mismatch sample are charge balances over hundreds of periods, and they follow
+* the time step. At reltol 1e-4 the step moved with the phase edges, which move with vdd, and one sample read
+* 66 dB where it reads 80 dB at 1e-5 (supply ripple notes).
+.options reltol=1e-5 trtol=15 chgtol=1e-13
 
 .control
 set num_threads=1

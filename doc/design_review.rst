@@ -98,8 +98,8 @@ last column names the bench, test or run that covers it, or says that it is not 
      - The left plates keep their reset to vcm. Where vcm's ripple is the mismatch ripple's path, the fix is a
        quieter reference, not another reset.
      - startup bench and every channel row at every corner, with the reset to vcm as drawn; the ripple
-       diagnostic runs (``make ripple-paths``, supply ripple notes), which put the worst sample's ripple on
-       the timing of the phase edges and not on vcm's reset
+       diagnostic runs (``make ripple-paths``, supply ripple notes), in which vcm's reset is not the larger
+       path of any sample split so far
    * - S2
      - Co-simulating the divider, an adc_bridge with in_low below in_high hands Icarus an unknown on every slow
        edge of the master clock, and the kit's flip-flop model then stays at x. The dac_bridge's default high
@@ -126,8 +126,8 @@ last column names the bench, test or run that covers it, or says that it is not 
      - The fix for ripple with mismatch could go to the wrong path.
      - Two diagnostic runs of the worst sample, with vcm free of ripple at the prefilter only and at the biquad
        only, before anything is changed.
-     - the ripple diagnostic runs (``make ripple-paths``, supply ripple notes): vcm at the prefilter and at the
-       biquad carries about 4 uV each of sample 10's 9.6 uV, and the timing of the phase edges, which moves with
-       vdd, the most. The fix
-       is not made yet, and ripple_rejection_mismatch_stretch reads 66.4 dB against 70 dB in the clean-clone
-       run of commit 06d6dc3 (``signoff/pending``).
+     - the ripple diagnostic runs (``make ripple-paths``, supply ripple notes). At reltol 1e-4 they put sample
+       10's ripple on the timing of the phase edges, which turned out to be the time step's: at reltol 1e-5,
+       the ripple bench's tolerance now, sample 10 reads 80.1 dB and the timing path carries nothing. Sample 3
+       reads 69.0 dB at reltol 1e-5, and its paths are split in the same notes. No circuit
+       change has been made, and ripple_rejection_mismatch_stretch stays missed (``signoff/pending``).

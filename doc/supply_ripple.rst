@@ -3,9 +3,61 @@ Supply ripple with mismatch
 
 The channel is differential, so the 20 mV of 1 kHz ripple on vdd arrives as common mode, and what reaches the
 differential output is set by the mismatch between the two halves. Without mismatch the four corners read
-108 dB or more, which is the netlist's symmetry. With the kit's mismatch the ten samples at tt read 66.4 to
-83.6 dB, and sample 10 alone misses the stretch goal of 70 dB (clean-clone run of commit 06d6dc3, schematic).
-This note finds the path that carries sample 10's ripple.
+108 dB or more, which is the netlist's symmetry. With the kit's mismatch, at the bench's tolerance of reltol 1e-5, sample 3 at tt
+reads 69.0 dB, just under the stretch goal of 70 dB, and samples 1, 2 and 10 read 90.5, 75.8 and 80.1 dB
+(``signoff sim signoff/channel.toml ripple --corner tt --samples 10`` and ``make ripple-path-plain``,
+schematic, 2026-12-26). Sample 3's ripple comes through the prefilter's reference, vcm (last section).
+
+The bench's tolerance
+---------------------
+
+Until 2026-12-26 the ripple bench ran at reltol 1e-4 with trtol 15, and read sample 10 at 66.4 dB. The
+diagnostic runs below put that ripple on the timing of the phase edges, and no circuit mechanism could be found
+that turns a few tenths of a nanosecond of edge timing into charge, because bottom-plate sampling forgets what
+happens in a gap between phases. The same sample at tighter tolerances settled the question
+(``make ripple-path-plain RIPPLE_OPTIONS=... RIPPLE_OUT=...``, tt, schematic, 2026-12-26):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tolerances
+     - rejection_db
+     - Output, uV
+     - offset_mv
+     - CPU, s
+   * - reltol 1e-4, trtol 15 (the bench before)
+     - 66.41
+     - 9.56
+     - 1.3271
+     - 630
+   * - reltol 1e-4, trtol 7
+     - 78.36
+     - 2.42
+     - 1.3414
+     - 703
+   * - reltol 1e-5, trtol 15 (the bench now)
+     - 80.26
+     - 1.94
+     - 1.3384
+     - 1054
+   * - reltol 1e-5, trtol 7
+     - 80.13
+     - 1.97
+     - 1.3385
+     - 1080
+   * - reltol 2e-6, trtol 7
+     - 80.31
+     - 1.93
+     - 1.3388
+     - 1963
+
+With clock_phases' common timing stages on the clean supply, the run at reltol 1e-5 and trtol 7 reads
+79.85 dB (2.03 uV), against 80.13 dB for the plain sample at the same settings, so the timing path carries
+nothing. The phase edges move with vdd by about 0.3 ns for 20 mV (a transient of clock_phases with its bench
+load at 1.78, 1.80 and 1.82 V), and the time step, which each edge cuts short, moves with them. At trtol 15 and
+reltol 1e-4 the truncation error left in each period differs between the two halves of a mismatch sample, and
+its 1 kHz part read as ripple. The bench now runs at reltol 1e-5 with trtol 15, which reads sample 10 within
+0.1 dB of the run at 2e-6, at 1.7 times the CPU (failure note on the worst sample's ripple).
 
 Diagnostic runs
 ---------------
@@ -26,8 +78,8 @@ extra source connected to nothing, so the runs are deterministic and the copy it
 also prints the output's 1 kHz phasor against the ripple's, so that the part that a variant removes is the
 plain run's phasor less its own.
 
-Runs with ``make ripple-paths`` at tt on sample 10, schematic, reltol 1e-4 as in the ripple bench,
-2026-12-25:
+Runs with ``make ripple-paths`` at tt on sample 10, schematic, at the bench's tolerances then (reltol 1e-4,
+trtol 15), 2026-12-25:
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +147,9 @@ bootstraps' own supply carry under 1 uV each. The path is the clock generator's 
 on the clean supply, sample 10 reads 81.3 dB. The bench's next stage samples with the phase `sample`, but giving
 it back the rippling amplitude changed nothing (82.6 dB), so the path lies in the channel's own switches.
 
-Which property of the phases carries it was settled by splitting clock_phases itself (a copy of it with some of
-its devices on the clean supply, same devices in the same order, the same runs on 2026-12-25):
+Which property of the phases carries it was split further in clock_phases itself (a copy of it with some of
+its devices on the clean supply, same devices in the same order, the same tolerances, 2026-12-25 and the last
+five rows 2026-12-26):
 
 .. list-table::
    :header-rows: 1
@@ -126,13 +179,38 @@ its devices on the clean supply, same devices in the same order, the same runs o
      - 9.74
      - -0.25, -0.10
      - 0.27
+   * - the early predrivers alone
+     - 65.51
+     - 10.60
+     - -0.85, +0.60
+     - 1.04
+   * - the delay path alone (input buffer, NOR gates, delay stages 1 to 4)
+     - 76.09
+     - 3.14
+     - +10.92, -6.47
+     - 12.69
+   * - phase 1's own chain alone (its NOR gate, delay stages 1 to 4, early predrivers)
+     - 76.80
+     - 2.89
+     - +10.68, -6.38
+     - 12.45
+   * - phase 2's own chain alone
+     - 66.33
+     - 9.65
+     - +0.12, +0.36
+     - 0.38
+   * - the early phases' output drivers alone
+     - 63.89
+     - 12.79
+     - -2.75, +1.68
+     - 3.22
 
-With the timing stages alone on the clean supply, sample 10 reads 82.9 dB, as with the whole generator there.
-The ripple therefore reaches the output through the timing of the phase edges, which the delay lines set and
-which moves with vdd, and not through the phases' swing, which works slightly against it. Within the timing
-stages it is the part that every edge of a phase goes through, which sets the non-overlap gaps, and not the
-lead of the early phases over the late ones. Two earlier splits
-pointed the same way but were not clean:
+At these tolerances the splits narrowed the ripple down to phase 1's own NOR gate and first four delay
+stages, which set the time from phase 2's falling edge to the rise of p1e, and nothing else that depends on it
+alone. No mechanism in the channel could be named for that interval, and the runs at reltol 1e-5 (section
+above) show why: the path was the time step's, and at reltol 1e-5 the common timing stages on the clean supply remove nothing. The rows are
+kept as the record of how the bench misled the search. Two earlier splits pointed the same way but were not
+clean:
 
 - Phases from a second clock_phases on the clean supply, placed at the end of the deck so that the sample's draw
   is kept, into integrator1 alone, integrator2 alone, the early phases alone or the main phases alone. The parts
@@ -146,20 +224,50 @@ pointed the same way but were not clean:
   its edges, which moves with vdd. The sources also take the integrators' load off the generator, which
   changes its edges, so this reading is a lead, not a result.
 
-The 22 runs took 570 to 994 s of CPU each, seven to eleven at a time. ``make ripple-paths`` runs them all, some four
-hours of CPU. One more variant, which fed the next stage
+The 27 runs took 570 to 994 s of CPU each, five to eleven at a time. ``make ripple-paths`` runs them all at the
+bench's present tolerances, some seven hours of CPU. One more variant, which fed the next stage
 a copy of sample rescaled to the clean amplitude, stopped with a time step too small at the clock's start. It
 was dropped for the last row of the table, which asks the same question the other way round.
 
-Not done yet
-------------
+Sample 3 at reltol 1e-5
+-----------------------
 
-The fix is still open. The edges' timing would have to become independent of vdd, for instance with delays set by
-the bias current against a threshold that does not follow vdd, or the timing stages (some 30 small devices)
-would need a supply of their own that is quiet at 1 kHz. The stages that matter are the input buffer, the NOR gates,
-the first four delay stages and the early predrivers. How the gaps' movement with vdd (not measured) becomes
-a differential error was not found, and a current-starved inverter would only halve the delay's
-dependence on vdd, because its switching threshold still follows vdd. An RC filter in the generator's supply was ruled out on paper,
-because a pole low enough to act at 1 kHz (some 1.6 ms) would also hold the generator off for milliseconds after
-power-up and drop tens of millivolts across its resistor. No change was tried in the circuit, and the stretch
-row on the samples stays missed (``signoff/pending``).
+The same split of sample 3 at the bench's tolerance now (``make ripple-path-VARIANT RIPPLE_SEED=3``, tt,
+schematic, 2026-12-26, four runs at a time beside other work, 2033 to 2080 s of CPU each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path taken away
+     - rejection_db
+     - Output, uV
+     - Part removed, uV (real, imaginary)
+     - Size, uV
+   * - none (plain)
+     - 68.98
+     - 7.11
+     - -
+     - -
+   * - vcm at the prefilter
+     - 85.22
+     - 1.10
+     - -7.40, +3.48
+     - 8.18
+   * - vcm at both integrators
+     - 67.96
+     - 8.00
+     - +0.69, -0.62
+     - 0.93
+   * - clock generator on the clean supply
+     - 68.88
+     - 7.19
+     - +0.10, +0.03
+     - 0.10
+
+vcm's ripple at the prefilter carries all of sample 3's ripple and a little more, which the integrators' own
+path partly cancels. This is the path that the plan's budget named. The prefilter's output common mode
+follows vcm, 10 mV of ripple, while the source holds its own common mode at 0.9 V, so a common-mode current of
+about 25 nA flows through R1 and R3 of each half, and the mismatch between the halves' resistors turns it into
+a differential voltage at the junctions, which the filter passes to its output. The kit draws the body of a
+high_po resistor with a relative sigma of 2.06 % over the square root of its area in square microns, about
+0.03 % for each resistor of four segments here.

@@ -6,6 +6,7 @@ devices put on the bench's clean supply. What the output loses against the plain
 
     RIPPLE_PATH=VARIANT RIPPLE_SEED=N signoff sim signoff/channel.toml ripple_paths --corner tt --out DIR
 
+RIPPLE_OPTIONS (for instance "reltol=1e-5 trtol=7 chgtol=1e-13") takes the place of the deck's tolerances.
 (make ripple-paths runs every variant on one sample).
 """
 
@@ -25,6 +26,8 @@ CHANNEL = ROOT / "cells" / "channel.spice"
 INPUTS = re.compile(r"(?m)^\.include\s+channel_inputs\.spice\s*$")
 DUT = re.compile(r"(?m)^xdut (inp inn outp outn clk sample ibias vdd vss) channel$")
 TIMEOUT_S = 2400
+TIGHT_TIMEOUT_S = 14400
+OPTIONS = re.compile(r"(?m)^\.options reltol=.*$")
 
 # shares of vdd in the bias string (cells/bias_tree.spice: 10 units above vcm, 3 below vcmi, of 20)
 SHARE = {"vcm": 0.5, "vcmi": 0.15}
@@ -36,6 +39,9 @@ TIMING = ["xinvert_p", "xbuffer_p"] + [name for phase in (1, 2) for name in (
     [f"xnor{phase}_pa", f"xnor{phase}_pb"] + [f"xdelay{phase}_{stage}p" for stage in range(1, 7)]
     + [f"x{edge}{phase}_{device}" for edge in ("early", "late") for device in ("ap", "tn", "tp")])]
 LATE = re.compile(r"xdelay\d_[56]p|xlate\d_")
+EARLY = re.compile(r"xearly\d_")
+CHAIN1 = re.compile(r"x(nor|delay|early)1_")
+CHAIN2 = re.compile(r"x(nor|delay|early)2_")
 
 # What each variant moves. Channel: pins of cells/channel.spice's instances that go to a quiet copy of vcm or vcmi,
 # or to the clean supply. Blocks: pins of instances inside one block's subcircuit that go to the clean supply,
@@ -82,6 +88,18 @@ VARIANTS = {
         name: {"vdd": "vdd_clean"} for name in TIMING if not LATE.match(name)}}},
     "phase_late_timing_clean": {"blocks": {("clock_phases", "clock_phases"): {
         name: {"vdd": "vdd_clean"} for name in TIMING if LATE.match(name)}}},
+    # the common part split once more: the early predrivers alone (the drive of the early phases' output
+    # devices, so the slope of their edges), the delay path before them alone, and each phase's own chain
+    "phase_early_predrivers_clean": {"blocks": {("clock_phases", "clock_phases"): {
+        name: {"vdd": "vdd_clean"} for name in TIMING if EARLY.match(name)}}},
+    "phase_delay_path_clean": {"blocks": {("clock_phases", "clock_phases"): {
+        name: {"vdd": "vdd_clean"} for name in TIMING if not LATE.match(name) and not EARLY.match(name)}}},
+    "phase1_chain_clean": {"blocks": {("clock_phases", "clock_phases"): {
+        name: {"vdd": "vdd_clean"} for name in TIMING if CHAIN1.match(name) and not LATE.match(name)}}},
+    "phase2_chain_clean": {"blocks": {("clock_phases", "clock_phases"): {
+        name: {"vdd": "vdd_clean"} for name in TIMING if CHAIN2.match(name) and not LATE.match(name)}}},
+    "phase_early_drivers_clean": {"blocks": {("clock_phases", "clock_phases"): {
+        name: {"vdd": "vdd_clean"} for name in DRIVERS if name.startswith("xearly")}}},
 }
 # the next stage's sample, rescaled from the level that the phases swing to
 SAMPLE_LEVEL = {"phases_supply_next_ripple": "v(vdd_dc)"}
@@ -210,11 +228,16 @@ def run(folder, variant, seed):
     if count != 1:
         raise PathError(f"{DECK.name} must hold the channel as xdut once")
     body = bench_copy(body, variant)
+    options = os.environ.get("RIPPLE_OPTIONS", "")
+    if options:
+        body, count = OPTIONS.subn(f".options {options}", body)
+        if count != 1:
+            raise PathError(f"{DECK.name} must set its tolerances on one .options line")
     copy = folder / "channel_paths.spice"
     copy.write_text(copies(VARIANTS[variant]))
     body = body.replace(f".include {DECK.parent / 'channel_inputs.spice'}",
                         f".include {DECK.parent / 'channel_inputs.spice'}\n.include {copy}", 1)
-    model_blocks.run_deck(folder, "ripple", body, TIMEOUT_S)
+    model_blocks.run_deck(folder, "ripple", body, TIGHT_TIMEOUT_S if options else TIMEOUT_S)
 
     figures = post.ripple(folder)
     _, _, samples = post.sampled(folder, "ripple", ["out", "rail"])
