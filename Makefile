@@ -47,7 +47,8 @@ RIPPLE_PATHS := plain plain_probe prefilter_vcm biquad_vcm biquad_vcmi phases_su
                 phases_supply_next_ripple int1_phases_clean int2_phases_clean early_phases_clean main_phases_clean \
                 amplitude_clean int1_amplitude_clean int2_amplitude_clean phase_drivers_clean phase_timing_clean \
                 phase_common_timing_clean phase_late_timing_clean phase_early_predrivers_clean \
-                phase_delay_path_clean phase1_chain_clean phase2_chain_clean phase_early_drivers_clean
+                phase_delay_path_clean phase1_chain_clean phase2_chain_clean phase_early_drivers_clean \
+                source_follows_vcm
 ripple-paths: $(addprefix ripple-path-,$(RIPPLE_PATHS))
 
 # the same at other tolerances: make ripple-path-plain RIPPLE_OPTIONS="reltol=1e-5 trtol=7 chgtol=1e-13" RIPPLE_OUT=...

@@ -7,36 +7,39 @@
 * Each resistor is four segments a side, placed along one row in the order
 * p n n p p n n p so that both halves share one centroid. A gradient in R2/R1
 * between the halves would turn the common-mode ripple into differential output.
+* vcm's ripple drives a common-mode current through R1 and R3 of each half, and
+* their random mismatch turns it into output, so each segment is 5.7 um wide,
+* four times the area of a 2.85 um one, to halve that mismatch (supply ripple notes).
 
 * R1, 199 kohm, the 1 kohm source makes up the 200 kohm
-xr1p1 inp r1p1 vss sky130_fd_pr__res_high_po w=2.85 l=434.86
-xr1n1 inn r1n1 vss sky130_fd_pr__res_high_po w=2.85 l=434.86
-xr1n2 r1n1 r1n2 vss sky130_fd_pr__res_high_po w=2.85 l=434.86
-xr1p2 r1p1 r1p2 vss sky130_fd_pr__res_high_po w=2.85 l=434.86
-xr1p3 r1p2 r1p3 vss sky130_fd_pr__res_high_po w=2.85 l=434.86
-xr1n3 r1n2 r1n3 vss sky130_fd_pr__res_high_po w=2.85 l=434.86
-xr1n4 r1n3 jn vss sky130_fd_pr__res_high_po w=2.85 l=434.86
-xr1p4 r1p3 jp vss sky130_fd_pr__res_high_po w=2.85 l=434.86
+xr1p1 inp r1p1 vss sky130_fd_pr__res_high_po w=5.7 l=871.11
+xr1n1 inn r1n1 vss sky130_fd_pr__res_high_po w=5.7 l=871.11
+xr1n2 r1n1 r1n2 vss sky130_fd_pr__res_high_po w=5.7 l=871.11
+xr1p2 r1p1 r1p2 vss sky130_fd_pr__res_high_po w=5.7 l=871.11
+xr1p3 r1p2 r1p3 vss sky130_fd_pr__res_high_po w=5.7 l=871.11
+xr1n3 r1n2 r1n3 vss sky130_fd_pr__res_high_po w=5.7 l=871.11
+xr1n4 r1n3 jn vss sky130_fd_pr__res_high_po w=5.7 l=871.11
+xr1p4 r1p3 jp vss sky130_fd_pr__res_high_po w=5.7 l=871.11
 
 * R2, 200 kohm
-xr2p1 jp r2p1 vss sky130_fd_pr__res_high_po w=2.85 l=437.05
-xr2n1 jn r2n1 vss sky130_fd_pr__res_high_po w=2.85 l=437.05
-xr2n2 r2n1 r2n2 vss sky130_fd_pr__res_high_po w=2.85 l=437.05
-xr2p2 r2p1 r2p2 vss sky130_fd_pr__res_high_po w=2.85 l=437.05
-xr2p3 r2p2 r2p3 vss sky130_fd_pr__res_high_po w=2.85 l=437.05
-xr2n3 r2n2 r2n3 vss sky130_fd_pr__res_high_po w=2.85 l=437.05
-xr2n4 r2n3 sumn vss sky130_fd_pr__res_high_po w=2.85 l=437.05
-xr2p4 r2p3 sump vss sky130_fd_pr__res_high_po w=2.85 l=437.05
+xr2p1 jp r2p1 vss sky130_fd_pr__res_high_po w=5.7 l=875.48
+xr2n1 jn r2n1 vss sky130_fd_pr__res_high_po w=5.7 l=875.48
+xr2n2 r2n1 r2n2 vss sky130_fd_pr__res_high_po w=5.7 l=875.48
+xr2p2 r2p1 r2p2 vss sky130_fd_pr__res_high_po w=5.7 l=875.48
+xr2p3 r2p2 r2p3 vss sky130_fd_pr__res_high_po w=5.7 l=875.48
+xr2n3 r2n2 r2n3 vss sky130_fd_pr__res_high_po w=5.7 l=875.48
+xr2n4 r2n3 sumn vss sky130_fd_pr__res_high_po w=5.7 l=875.48
+xr2p4 r2p3 sump vss sky130_fd_pr__res_high_po w=5.7 l=875.48
 
 * R3, 200 kohm, same segments so that R3/R1 tracks too
-xr3p1 jp r3p1 vss sky130_fd_pr__res_high_po w=2.85 l=437.05
-xr3n1 jn r3n1 vss sky130_fd_pr__res_high_po w=2.85 l=437.05
-xr3n2 r3n1 r3n2 vss sky130_fd_pr__res_high_po w=2.85 l=437.05
-xr3p2 r3p1 r3p2 vss sky130_fd_pr__res_high_po w=2.85 l=437.05
-xr3p3 r3p2 r3p3 vss sky130_fd_pr__res_high_po w=2.85 l=437.05
-xr3n3 r3n2 r3n3 vss sky130_fd_pr__res_high_po w=2.85 l=437.05
-xr3n4 r3n3 outp vss sky130_fd_pr__res_high_po w=2.85 l=437.05
-xr3p4 r3p3 outn vss sky130_fd_pr__res_high_po w=2.85 l=437.05
+xr3p1 jp r3p1 vss sky130_fd_pr__res_high_po w=5.7 l=875.48
+xr3n1 jn r3n1 vss sky130_fd_pr__res_high_po w=5.7 l=875.48
+xr3n2 r3n1 r3n2 vss sky130_fd_pr__res_high_po w=5.7 l=875.48
+xr3p2 r3p1 r3p2 vss sky130_fd_pr__res_high_po w=5.7 l=875.48
+xr3p3 r3p2 r3p3 vss sky130_fd_pr__res_high_po w=5.7 l=875.48
+xr3n3 r3n2 r3n3 vss sky130_fd_pr__res_high_po w=5.7 l=875.48
+xr3n4 r3n3 outp vss sky130_fd_pr__res_high_po w=5.7 l=875.48
+xr3p4 r3p3 outn vss sky130_fd_pr__res_high_po w=5.7 l=875.48
 
 * C1, 52.7 pF across the halves
 * Half of the units face each way so that the bottom plates load both halves alike.

@@ -193,8 +193,9 @@ The architecture is the classic voice-band one, carried to a single 1.8 V supply
   at 0.15 VDD, because the PMOS threshold at ss and -40 C leaves no room for a tail at 0.3 VDD.
 - The sampling capacitors are sized from kT/C at 125 C (Cin = Cfb = 3 pF, Cc = Cd = 2 pF), where a
   voice-band channel at 5 V could size them for matching alone.
-- The prefilter resistors are 2.85 um wide and interleaved across the halves, so that the common-mode
-  ripple on vcm is not turned into differential output by their mismatch.
+- The prefilter resistors are 5.7 um wide, four times the area that their values need, and interleaved
+  across the halves, so that the common-mode ripple on vcm is not turned into differential output by their
+  mismatch.
 - The channel is differential end to end, so that supply ripple from the digital core arrives as common
   mode.
 
@@ -274,8 +275,9 @@ Area and power
 
 integrator1 is drawn and measures 227,523 um2, with 57,000 um2 of MIM capacitors in it. The other blocks are
 not drawn yet. Their netlists hold about 99,000 um2 of MIM (prefilter 61,000, integrator2 27,000, bias
-11,000) and 30,000 um2 of high_po resistor body in the prefilter. Packed as densely as integrator1, that is
-an estimate of about 0.65 mm2 for the whole channel.
+11,000) and 119,000 um2 of high_po resistor body in the prefilter, whose resistors are four times the area
+that their values need so that their mismatch turns less of vcm's ripple into output. Packed as densely as
+integrator1, that is an estimate of about 0.94 mm2 for the whole channel.
 
 The power figure is the supply charge of the whole channel over whole clock periods, with the next stage on
 its own supply.

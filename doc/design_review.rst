@@ -34,7 +34,8 @@ last column names the bench, test or run that covers it, or says that it is not 
        prefilter's internal nodes carry 5 mV of common mode, and R2/R1 mismatch between the halves turns it
        into differential output: 25 uV rms with 0.35 um resistors, against 35.6 uV.
      - Breaks ripple rejection with mismatch.
-     - R1, R2 and R3 are 2.85 um wide, in four segments a side placed p n n p p n n p.
+     - R1, R2 and R3 are 5.7 um wide, in four segments a side placed p n n p p n n p. At 2.85 um wide this
+       path still gave sample 3 its 69.0 dB (supply ripple notes).
      - ripple bench, ten seeds at tt
    * - DR4
      - Sampled OTA thermal noise is about 2 kT gamma beta / C_eff a phase whatever the gm, so the OTAs give
@@ -129,5 +130,6 @@ last column names the bench, test or run that covers it, or says that it is not 
      - the ripple diagnostic runs (``make ripple-paths``, supply ripple notes). At reltol 1e-4 they put sample
        10's ripple on the timing of the phase edges, which turned out to be the time step's: at reltol 1e-5,
        the ripple bench's tolerance now, sample 10 reads 80.1 dB and the timing path carries nothing. Sample 3
-       reads 69.0 dB at reltol 1e-5, and its paths are split in the same notes. No circuit
-       change has been made, and ripple_rejection_mismatch_stretch stays missed (``signoff/pending``).
+       read 69.0 dB at reltol 1e-5, and its ripple came through vcm at the prefilter and the mismatch of its
+       resistors, the path that the plan named. Resistors of four times the area lift it to 75.6 dB;
+       ripple_rejection_mismatch_stretch on the ten samples in the clean-clone CI run.

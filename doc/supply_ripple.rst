@@ -3,10 +3,33 @@ Supply ripple with mismatch
 
 The channel is differential, so the 20 mV of 1 kHz ripple on vdd arrives as common mode, and what reaches the
 differential output is set by the mismatch between the two halves. Without mismatch the four corners read
-108 dB or more, which is the netlist's symmetry. With the kit's mismatch, at the bench's tolerance of reltol 1e-5, sample 3 at tt
-reads 69.0 dB, just under the stretch goal of 70 dB, and samples 1, 2 and 10 read 90.5, 75.8 and 80.1 dB
-(``signoff sim signoff/channel.toml ripple --corner tt --samples 10`` and ``make ripple-path-plain``,
-schematic, 2026-12-26). Sample 3's ripple comes through the prefilter's reference, vcm (last section).
+108 dB or more, which is the netlist's symmetry. With the kit's mismatch, at the bench's tolerance of reltol 1e-5 and with the
+prefilter's resistors as first drawn, sample 3 at tt read 69.0 dB, just under the stretch goal of 70 dB
+(``signoff sim signoff/channel.toml ripple --corner tt --samples 10`` and ``make ripple-path-plain
+RIPPLE_SEED=N``, schematic, 2026-12-26):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 10
+   * - rejection_db
+     - 90.48
+     - 75.75
+     - 68.98
+     - 78.17
+     - 79.66
+     - 71.01
+     - 80.13
+
+Sample 3's ripple came through vcm at the prefilter and the mismatch of its resistors, and resistors of four
+times the area fixed it (last two sections).
 
 The bench's tolerance
 ---------------------
@@ -263,6 +286,11 @@ schematic, 2026-12-26, four runs at a time beside other work, 2033 to 2080 s of 
      - 7.19
      - +0.10, +0.03
      - 0.10
+   * - the source's common mode moving with vcm (no common-mode current in the prefilter's resistors)
+     - 87.66
+     - 0.83
+     - -7.20, +3.30
+     - 7.92
 
 vcm's ripple at the prefilter carries all of sample 3's ripple and a little more, which the integrators' own
 path partly cancels. This is the path that the plan's budget named. The prefilter's output common mode
@@ -271,3 +299,38 @@ about 25 nA flows through R1 and R3 of each half, and the mismatch between the h
 a differential voltage at the junctions, which the filter passes to its output. The kit draws the body of a
 high_po resistor with a relative sigma of 2.06 % over the square root of its area in square microns, about
 0.03 % for each resistor of four segments here.
+The last row settles it: with the source's common mode moving with vcm, the prefilter's OTA still sees all of
+vcm's ripple but its resistors carry no common-mode current, and the ripple is gone. The resistors' mismatch is
+the path, not the OTA.
+
+The fix
+-------
+
+The conversion is the common-mode ripple times the relative mismatch of the halves' resistors, whatever their
+value, so it falls only with their area. The first attempt made every segment of R1, R2 and R3 5.7 um wide
+and twice as long (871.11 and 875.48 um, which keep each resistance within 0.01 % at tt), four times the area,
+which halves the mismatch. The kit scales each device's draw by its area, so sample 3 keeps its draw at half
+the size, and the prefilter's part of its ripple should halve. It did (``make ripple-path-plain
+RIPPLE_SEED=3`` on the changed netlist, tt, schematic, 2026-12-26, 1024 s of CPU):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample 3
+     - rejection_db
+     - Output, uV
+     - Output, uV (real, imaginary)
+   * - resistors 2.85 um wide
+     - 68.98
+     - 7.11
+     - -6.53, +2.81
+   * - resistors 5.7 um wide
+     - 75.61
+     - 3.32
+     - -3.08, +1.23
+
+Half the prefilter's part predicts -2.83 + 1.07j uV, within 0.3 uV of the run. The prefilter's own rows
+moved little (``signoff sim signoff/channel.toml prefilter loop_prefilter`` at the four corners, same day):
+attenuation at 256 kHz 42.91 dB at ff_cold, droop at 4 kHz -0.011 dB at tt, phase margins 72.25 and 81.16
+degrees at ff_cold. The resistors' body grows from 30,000 to 119,000 um2, which the datasheet's area estimate
+carries. The other rows and all ten samples are in the clean-clone CI run of this change.

@@ -100,6 +100,9 @@ VARIANTS = {
         name: {"vdd": "vdd_clean"} for name in TIMING if CHAIN2.match(name) and not LATE.match(name)}}},
     "phase_early_drivers_clean": {"blocks": {("clock_phases", "clock_phases"): {
         name: {"vdd": "vdd_clean"} for name in DRIVERS if name.startswith("xearly")}}},
+    # Bench: the source's common mode carries vcm's share of the ripple, so that no common-mode current flows
+    # through the prefilter's resistors while its OTA still sees vcm ripple.
+    "source_follows_vcm": {"source_common": "0.9 + 0.5 * (v(vdd) - v(vdd_dc))"},
 }
 # the next stage's sample, rescaled from the level that the phases swing to
 SAMPLE_LEVEL = {"phases_supply_next_ripple": "v(vdd_dc)"}
@@ -192,6 +195,10 @@ def bench_copy(body, name):
                             + " channel_paths", 1)
         pins = " ".join(f"{net}_clean" if net in clean else f"{net}_unused" for net in PHASES)
         body = body.replace("\n.control", f"\nxphases_clean clk {pins} vdd_dc vss clock_phases\n\n.control", 1)
+    if "source_common" in variant:
+        body, count = re.subn(r"(?m)^vcommon emfc 0 0\.9$", f"bcommon emfc 0 v = {variant['source_common']}", body)
+        if count != 1:
+            raise PathError("the ripple deck has no source common mode of 0.9 V to replace")
     if "sample_next" in variant:
         source = (f"bsample_next sample_next 0 v = v(sample) * {variant['sample_next']} / "
                   f"max({SAMPLE_LEVEL[name]}, 0.1)")

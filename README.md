@@ -14,8 +14,9 @@ It is the classic voice-band channel carried to a single 1.8 V supply. What chan
 - The folded-cascode OTAs have PMOS input pairs in their own n-well, with the integrators' summing nodes at
   0.15 VDD, because the PMOS threshold at ss and -40 C leaves no room for a tail at 0.3 VDD.
 - The sampling capacitors are sized from kT/C at 125 C (Cin = Cfb = 3 pF, Cc = Cd = 2 pF).
-- The prefilter resistors are 2.85 um wide and interleaved across the halves, so that the common-mode
-  ripple on vcm is not turned into differential output by their mismatch.
+- The prefilter resistors are 5.7 um wide, four times the area that their values need, and interleaved
+  across the halves, so that the common-mode ripple on vcm is not turned into differential output by their
+  mismatch.
 
 ## Block diagram
 
