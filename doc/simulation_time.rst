@@ -167,6 +167,14 @@ stretch of 70 dB on the samples, met before, is now missed. The "now" column als
 xcharge of the bootstraps (crossing runs), which moved the nominal figures by little (response below). We also tried chgtol 1e-13 on the response bench at
 its default reltol. It halved the time points but moved the corner by 10 Hz, so it is not used there.
 
+The settings above did not hold either. Sample 10 read 66.4 dB at reltol 1e-4 and trtol 15 and 80.1 to 80.3
+dB at reltol 1e-5 (trtol 15 or 7) and at reltol 2e-6, while reltol 1e-4 with trtol 7 read 78.4 dB
+(``make ripple-path-plain`` with RIPPLE_OPTIONS, tt, schematic, 2026-12-26; table in the supply ripple notes).
+The phase edges move with vdd, the time step follows the edges, and at reltol 1e-4 the truncation error left
+in each period carried a 1 kHz part that differed between the halves. The ripple bench now runs at reltol 1e-5
+and trtol 15, which read sample 10 within 0.05 dB of reltol 2e-6. One run costs about 1.7 times as much
+(1054 s against 630 s for sample 10 at tt), and its time-out is 90 minutes. Offsets moved by up to 0.014 mV.
+
 Agreement record
 ----------------
 
