@@ -34,6 +34,24 @@ distortion:
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) distortion model --corner $(CORNER) --out build/distortion_$(CORNER) | tee build/distortion_$(CORNER).txt
 
+# outside CI: the prefilter on integrator1's input network with the THD case's tone, at two tolerances
+distortion-kick:
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) distortion_kick --corner $(CORNER) --out build/distortion_kick_$(CORNER) \
+		| tee build/distortion_kick_$(CORNER).txt
+
+# outside CI: the distortion bench over one cycle with one part of the channel replaced, one run a variant:
+# make thd-variants -j3, or make thd-variant-linear_otas THD_RELTOL=1e-5
+THD_RELTOL ?= 1e-4
+THD_VARIANTS := linear_otas fixed_switches ideal_plates
+.PHONY: thd-variants distortion-kick
+thd-variants: $(addprefix thd-variant-,$(THD_VARIANTS))
+
+thd-variant-%:
+	mkdir -p build/thd_variants
+	THD_VARIANT=$* THD_RELTOL=$(THD_RELTOL) $(SIGNOFF) sim $(CONFIG) thd_variants --corner $(CORNER) \
+		--out build/thd_variants/$*_$(THD_RELTOL) > build/thd_variants/$*_$(THD_RELTOL).txt
+
 # outside CI: the divider bench at tt with sources of the logic's edges in place of the co-simulation
 divider-pulse:
 	mkdir -p build

@@ -21,6 +21,9 @@ DISTORTION_SAMPLES = 1024
 # The load is read this long before sample falls, where it is settled and held; at the edge itself the
 # reset of the next stage follows within a nanosecond and one coarse time step would blur the two.
 GUARD = 20e-9
+# The kick deck reads Cin just after p1e has opened, where the level it holds is fixed.
+KICK_RECORD_START = 0.25e-3
+KICK_AFTER_EDGE = 5e-9
 
 
 def sampled(folder, name, columns, samples=RECORD_SAMPLES):
@@ -95,6 +98,21 @@ def distortion_prefilter(folder):
     return figures
 
 
+def distortion_kick(folder):
+    """THD and odd harmonics of the level that Cin holds as p1e opens, and of the prefilter's output at the same
+    instants, at each tolerance of the kick deck, over one cycle from 0.25 ms."""
+    figures = {}
+    volts = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    for tolerance in ("1e-4", "1e-5"):
+        table = measure.read_table(folder / f"distortion_kick_{tolerance}.dat", ["time", "edge", "held", "out"])
+        edges = measure.crossings(table["time"], table["edge"], volts / 2, "fall")
+        instants = measure.instants_in(edges, KICK_RECORD_START, RECORD_SAMPLES, 1 / CLOCK_HZ) + KICK_AFTER_EDGE
+        label = tolerance.replace("-", "m")
+        for node in ("held", "out"):
+            figures.update(harmonics(measure.at_times(table["time"], table[node], instants), f"{node}_{label}"))
+    return figures
+
+
 def high_times(time, wave, level):
     """Lengths of the complete high pulses of a clock, in s."""
     rises = measure.crossings(time, wave, level, "rise")
@@ -155,7 +173,7 @@ def settle(folder, changes=None):
 
 
 BENCHES = {"response": response, "ripple": ripple, "settle": settle, "distortion": distortion,
-           "distortion_prefilter": distortion_prefilter}
+           "distortion_prefilter": distortion_prefilter, "distortion_kick": distortion_kick}
 
 
 def main(argv):
