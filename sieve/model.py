@@ -20,6 +20,7 @@ NOISE_CYCLES = 1024  # some 4000 bins in the band, so the rms of the noise scatt
 HARMONICS = range(2, 11)
 BAND_HZ = noise_model.BAND_HZ
 NEWTON_STEPS = 12
+KICK_ORDERS = (3, 5)
 
 
 class ModelError(Exception):
@@ -71,6 +72,7 @@ class Parameters:
     hold2_switched_f: float = None  # its part switched on as phase 2 starts, F
     prefilter_hz: np.ndarray = None  # frequencies of the prefilter's measured response, increasing, Hz
     prefilter_gain: np.ndarray = None  # complex transfer from the source EMF to the sampled node there, V/V
+    prefilter_kick: np.ndarray = None  # k3 and k5 of the error Cin's kick leaves on u, k3 u^3 + k5 u^5, 1/V^2 and 1/V^4
     prefilter_noise_hz: np.ndarray = None  # frequencies of its output noise, increasing, 0 to half the clock, Hz
     prefilter_noise_v2_per_hz: np.ndarray = None  # that noise folded to baseband, one-sided density, V^2/Hz
     ota_noise_hz: np.ndarray = None  # frequencies of the OTAs' noise at their summing nodes, 0 to half the clock, Hz
@@ -100,7 +102,7 @@ class Record:
 
 OTA_NOISE = tuple(f"{phase}_noise_v2_per_hz" for phase in PHASES)
 ARRAYS = ("ota1_output_v", "ota1_input_v", "ota2_output_v", "ota2_input_v", "prefilter_hz", "prefilter_gain",
-          "prefilter_noise_hz", "prefilter_noise_v2_per_hz", "ota_noise_hz", *OTA_NOISE)
+          "prefilter_kick", "prefilter_noise_hz", "prefilter_noise_v2_per_hz", "ota_noise_hz", *OTA_NOISE)
 
 
 def is_number(value):
@@ -180,6 +182,9 @@ def check(params):
         if summing is not None and np.any(np.diff(summing) > 0):
             problems.append(f"{ota}_input_v rises with the output somewhere: it is the summing node in the sense of "
                             f"s1 and s2, which falls as the output rises (a swapped sign, or no gain there)")
+    kick = arrays.get("prefilter_kick")
+    if kick is not None and kick.size != len(KICK_ORDERS):
+        problems.append(f"prefilter_kick holds {kick.size} coefficients, one for each of the orders {KICK_ORDERS}")
     for grid in ("prefilter_noise_hz", "ota_noise_hz"):
         top = arrays.get(grid)
         if top is not None and clock is not None and top[-1] > clock / 2:
@@ -226,7 +231,7 @@ def gain_curve(output_v, gain):
 
 def ideal(**changes):
     """Parameters of the ideal channel: design capacitors, 1e9 gain, settled at once, no mismatch, no noise, a flat
-    prefilter of unity. Keyword arguments replace fields.
+    prefilter of unity that Cin's kick leaves alone. Keyword arguments replace fields.
 
     Each output carries the OTA's own 20 pF and the design capacitor that its phase switches on (Cc, Cfb, and Cd
     with a 2 pF next stage). The kick they make only shows once a phase settles slowly.
@@ -240,6 +245,7 @@ def ideal(**changes):
         **{f"{phase}_{quantity}": value for phase in PHASES
            for quantity, value in (("slew_v_per_s", 1e15), ("tau_s", 1e-15), ("time_s", 1.8e-6))},
         prefilter_hz=np.array([0.0, 10e6]), prefilter_gain=np.array([1.0 + 0j, 1.0 + 0j]),
+        prefilter_kick=np.zeros(len(KICK_ORDERS)),
         **{f"{phase}_{quantity}": value for phase, switched in zip(PHASES, (design.cc, design.cfb, design.cd + 2e-12))
            for quantity, value in (("load_f", 20e-12 + switched), ("switched_f", switched))},
         prefilter_noise_hz=np.array([0.0, biquad.CLOCK_HZ / 2]), prefilter_noise_v2_per_hz=np.zeros(2),
@@ -369,6 +375,28 @@ def settling_error(step, slew_v_per_s, tau_s, time_s):
     return math.copysign(left, step)
 
 
+# Cin's kick on the prefilter
+#
+# Cin's left plate is reset to vcm in phase 2, so every phase 1 starts by drawing Cin u/2 a side from the
+# prefilter's output through the 20 kohm isolation resistor, a pulse of up to 12 uA at 1 Vpp that fades with
+# 60 ns. The Miller OTA, the one nonlinear part of the prefilter, answers it with a disturbance that is not quite
+# linear in the pulse, and what R2 and C2 pass of it into the filter's own capacitors is still there when p1e
+# opens. That part relaxes with the prefilter's poles (some 14 us, four clock periods), so at 1 kHz it follows
+# the level of the last few samples, and the level that Cin holds is
+#
+#     u_s = u + k3 u^3 + k5 u^5
+#
+# with u the prefilter's linear output. The even orders cancel between the halves. k3 and k5 come from the
+# prefilter driving integrator1's own input network at held levels (model_blocks.prefilter_kick). The part
+# linear in u is a gain error of a few parts in 1e5 there and is left out, because the prefilter's measured
+# response carries the gain.
+
+def kick_error(coefficients, level):
+    """What Cin's kick leaves on the sampled level (V, differential), from coefficients of KICK_ORDERS."""
+    level = np.asarray(level, dtype=float)
+    return sum(float(k) * level ** order for k, order in zip(coefficients, KICK_ORDERS))
+
+
 def prefilter_response(params, frequencies):
     """The prefilter's complex response at each frequency: magnitude and unwrapped phase, linear between points."""
     frequencies = np.asarray(frequencies, dtype=float)
@@ -416,6 +444,7 @@ def run(params, tones, samples, settle_periods=SETTLE_PERIODS):
     for (frequency, amplitude, phase), response in zip(tones, prefilter_response(params, [tone[0] for tone in tones])):
         source += amplitude * np.cos(2 * np.pi * frequency * time + phase)
         sampled += abs(response) * amplitude * np.cos(2 * np.pi * frequency * time + phase + np.angle(response))
+    sampled = sampled + kick_error(params.prefilter_kick, sampled)
     draw = draw_mismatch(params)
     capacitors = channel_capacitors(params, draw)
     entries = np.zeros((4, total))  # eu, ef, ec, ed

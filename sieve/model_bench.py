@@ -1,5 +1,6 @@
 """The model bench: block runs at this corner, then the error model's THD, SNR and gain at 2 kHz."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -71,6 +72,13 @@ def parameters(folder, temp_c):
     for frequency in (1e3, 4e3):
         shown[f"prefilter_{frequency / 1e3:.0f}k_db"] = 20 * np.log10(abs(np.interp(frequency, PREFILTER_HZ, response)))
 
+    # Cin's kick on the prefilter, and the third harmonic it gives a tone of the THD case's level at the prefilter
+    kick, shown["prefilter_kick_gain_error"] = model_blocks.kick_curve(*model_blocks.prefilter_kick(folder))
+    for coefficient, order in zip(kick, model.KICK_ORDERS):
+        shown[f"prefilter_kick_k{order}"] = coefficient
+    shown["prefilter_kick_hd3_db"] = kick_hd3_db(kick, model.THD_TONE[1] * abs(np.interp(model.THD_TONE[0],
+                                                                                          PREFILTER_HZ, response)))
+
     # the noise bench's estimate from these same runs, to hold the model's noise against
     variances = noise_model.output_variance(capacitors, noise.sampled_spectra(capacitors, continuous, temp_c))
     shown["noise_estimate_uvrms"] = 1e6 * np.sqrt(sum(variances.values()))
@@ -80,10 +88,18 @@ def parameters(folder, temp_c):
         **{f"{name}_sigma": sigma[name] for name in model.CAPACITORS},
         **curves, **settling,
         prefilter_hz=np.concatenate([[0.0], PREFILTER_HZ]), prefilter_gain=np.concatenate([[response[0]], response]),
+        prefilter_kick=kick,
         prefilter_noise_hz=NOISE_GRID_HZ, prefilter_noise_v2_per_hz=folded, ota_noise_hz=NOISE_GRID_HZ, **ota_noise,
         temp_c=temp_c)
     model.check(found)
     return found, shown
+
+
+def kick_hd3_db(kick, amplitude):
+    """Third harmonic against the fundamental that the kick's error gives a tone of this peak amplitude (V)."""
+    third = sum(k * amplitude ** order * math.comb(order, (order - 3) // 2) / 2 ** (order - 1)
+                for k, order in zip(kick, model.KICK_ORDERS))
+    return 20 * math.log10(max(abs(third), 1e-30) / amplitude)
 
 
 def main():

@@ -23,6 +23,21 @@ SETTLE_GUARD = 2e-9
 LARGE_STEP = (1.0, 16e-6, 1e-9)
 SMALL_STEP = (0.01, 2e-6, 0.5e-9)
 
+# Cin's kick: levels at the source EMF, their steps and holds, and how they are read. The prefilter lags a
+# 40 us raised-cosine step of 0.1 V by 50 mV and overshoots by 3 mV, which its poles (about 14 us) had not
+# cleared 60 us later, so the steps are longer and the holds ten of those time constants.
+CLOCK_HZ = 256e3
+PHASE_GAP = 10e-9
+EARLY_LEAD = 5e-9
+KICK_LEVELS = (0.0, 0.15, 0.3, 0.45, 0.6)
+KICK_FIRST_HOLD = 100e-6
+KICK_RISE = 60e-6
+KICK_RISE_POINTS = 24
+KICK_HOLD = 140e-6
+KICK_READ = 6
+KICK_AFTER_EDGE = 5e-9
+KICK_ORDERS = (3, 5)
+
 NEXT_STAGE = noise.ROOT / "benches" / "next_stage.spice"
 OTA_SCHEMATIC = noise.ROOT / "cells" / "ota_folded.spice"
 
@@ -341,6 +356,129 @@ def prefilter_noise(folder):
         return noise.simulate(folder, "prefilter", noise.prefilter_deck())
     except noise.NoiseError as error:
         raise BlockError(str(error)) from None
+
+
+# Cin's kick on the prefilter
+
+def kick_levels():
+    """Differential levels at the source EMF for the kick run, and the PWL of that source: a hold at 0 V, then
+    raised-cosine steps to each level and a hold there."""
+    points, start = [(0.0, 0.0)], KICK_FIRST_HOLD
+    for previous, level in zip(KICK_LEVELS, KICK_LEVELS[1:]):
+        points.append((start, previous))
+        for k in range(1, KICK_RISE_POINTS + 1):
+            share = 0.5 * (1 - np.cos(np.pi * k / KICK_RISE_POINTS))
+            points.append((start + k * KICK_RISE / KICK_RISE_POINTS, previous + share * (level - previous)))
+        start += KICK_RISE + KICK_HOLD
+    points.append((start, KICK_LEVELS[-1]))
+    return points, start
+
+
+def prefilter_kick(folder):
+    """Differential levels at the source EMF (V), the levels that Cin holds at the end of phase 1 there (V), and
+    the same prefilter's output on a plain load at the same instants (V).
+
+    The prefilter drives integrator1's own input network, whose switches run on ideal phases and whose summing
+    nodes, feedback inputs and outputs sit on sources, so that Cin draws its charge from the prefilter as in the
+    channel. A second prefilter on the same source drives Cin behind its 20 kohm as a plain capacitor, as the
+    prefilter's .ac run does. The prefilter rings for tens of microseconds after each step, and slower parts of
+    its settling reach a few tens of microvolts, so only the difference between the two is read. Each level is the
+    mean over the last KICK_READ periods of its hold.
+    """
+    name = "prefilter_kick"
+    points, stop = kick_levels()
+    level = " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
+    period = 1 / CLOCK_HZ
+    on = period / 2 - 2 * PHASE_GAP
+    phases = []
+    for phase, delay in (("p1", PHASE_GAP), ("p2", period / 2 + PHASE_GAP)):
+        phases += [f"v{phase} {phase} 0 pulse(0 {{vdd}} {delay:.9g} 1n 1n {on:.9g} {period:.9g})",
+                   f"v{phase}b {phase}b 0 pulse({{vdd}} 0 {delay:.9g} 1n 1n {on:.9g} {period:.9g})",
+                   f"v{phase}e {phase}e 0 pulse(0 {{vdd}} {delay:.9g} 1n 1n {on - EARLY_LEAD:.9g} {period:.9g})"]
+    lines = "\n".join(phases)
+    circuit = f""".include {noise.ROOT}/cells/prefilter.spice
+.include {noise.ROOT}/cells/integrator1.spice
+vsupply vdd 0 {{vdd}}
+vcm vcm 0 {{vdd/2}}
+vcmi vcmi 0 {{0.15*vdd}}
+vlevel level 0 pwl({level})
+bemfp emfp 0 v = 0.9 + v(level) / 2
+bemfn emfn 0 v = 0.9 - v(level) / 2
+
+* on integrator1's input network
+ibias vdd ibias 10u
+rsourcep emfp inp 1k
+rsourcen emfn inn 1k
+xprefilter inp inn up un vcm ibias vdd 0 prefilter
+{lines}
+vsump sump 0 {{0.15*vdd}}
+vsumn sumn 0 {{0.15*vdd}}
+voutp outp 0 {{vdd/2}}
+voutn outn 0 {{vdd/2}}
+vcmfb cmfb 0 {{vdd/2}}
+vcmref cmref 0 {{vdd/2}}
+xnetwork up un vcm vcm outp outn sump sumn cmfb cmref p1 p1b p1e p2 p2b p2e vcm vcmi vdd 0 integrator1_network
+
+* on a plain load
+ibias_plain vdd ibias_plain 10u
+rsource_plainp emfp inp_plain 1k
+rsource_plainn emfn inn_plain 1k
+xplain inp_plain inn_plain up_plain un_plain vcm ibias_plain vdd 0 prefilter
+risop up_plain platep 20k
+rison un_plain platen 20k
+xloadp platep vcmi sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
+xloadn platen vcmi sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
+.options reltol=1e-5
+"""
+    # KLU stalls the time step at the first phase edge with both prefilters in the deck; the default solver runs.
+    analysis = f"""save v(p1e) v(xnetwork.plate_inp) v(xnetwork.plate_inn) v(xnetwork.right_n) v(xnetwork.right_p) v(platep) v(platen)
++ v(level)
+tran 100n {stop:.9g}
+let edge = v(p1e)
+let held = v(xnetwork.plate_inp, xnetwork.right_n) - v(xnetwork.plate_inn, xnetwork.right_p)
+let plain = v(platep, platen)
+let level = v(level)
+wrdata {name}.dat edge held plain level"""
+    columns = read_table(run(folder, name, circuit, analysis, timeout=3600),
+                         ("time", "edge", "held", "plain", "level"), 1000)
+    volts = float(np.max(columns["edge"]))
+    edges = measure.crossings(columns["time"], columns["edge"], volts / 2, "fall")
+    held = measure.at_times(columns["time"], columns["held"], edges + KICK_AFTER_EDGE)
+    plain = measure.at_times(columns["time"], columns["plain"], edges + KICK_AFTER_EDGE)
+    source = measure.at_times(columns["time"], columns["level"], edges)
+    found = []
+    for index, value in enumerate(KICK_LEVELS):
+        end = KICK_FIRST_HOLD + index * (KICK_RISE + KICK_HOLD)
+        chosen = (edges > end - KICK_READ * period) & (edges < end)
+        if chosen.sum() < KICK_READ - 1 or np.ptp(source[chosen]) > 1e-12:
+            raise BlockError(f"{name}: level {value:g} V has {chosen.sum()} steady sampling edges")
+        found.append((float(np.mean(held[chosen])), float(np.mean(plain[chosen]))))
+    held, plain = np.array(found).T
+    return np.array(KICK_LEVELS), held, plain
+
+
+def kick_curve(levels, held, plain, orders=KICK_ORDERS):
+    """Coefficients k of the error that the kick leaves on the sampled level u, e(u) = sum k_i u^i over the odd
+    orders above one, and the kick's own gain error at the sampling node, from the held levels and the plain
+    prefilter's output at each source level (all differential and odd in the level).
+
+    The plain prefilter is linear, plain = g v. We fit held - plain = e1 v + e3 v^3 + ... on the levels and their
+    mirror, then express the orders above one in the linear output u = g v.
+    """
+    levels, held, plain = (np.asarray(values, dtype=float) for values in (levels, held, plain))
+    if levels.size < len(orders) + 2 or np.any(np.diff(levels) <= 0) or levels[0] != 0:
+        raise BlockError("the kick's levels must start at 0 V and rise, more of them than the fit's orders")
+    if max(abs(held[0]), abs(plain[0])) > 1e-4 * np.max(np.abs(plain)):
+        raise BlockError(f"the held level at 0 V is {held[0]:.3g} V, so the two halves are not alike")
+    gain = float(np.dot(levels, plain) / np.dot(levels, levels))
+    if gain <= 0 or np.max(np.abs(plain - gain * levels)) > 1e-3 * np.max(np.abs(plain)):
+        raise BlockError("the plain prefilter's output does not follow its source in a line")
+    mirrored = np.concatenate([-levels[:0:-1], levels])
+    error = held - plain
+    values = np.concatenate([-error[:0:-1], error])
+    powers = (1, *orders)
+    fit = np.linalg.lstsq(np.stack([mirrored ** order for order in powers], axis=1), values, rcond=None)[0]
+    return np.array([coefficient / gain ** order for coefficient, order in zip(fit[1:], orders)]), fit[0] / gain
 
 
 # OTA noise

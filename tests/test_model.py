@@ -415,9 +415,39 @@ def test_each_tone_passes_the_prefilter_response():
         model.run(params, [(30e3, 0.1, 0.0)], 256)
 
 
+def test_the_kick_adds_its_odd_orders_to_the_sampled_level():
+    level = np.array([-0.5, -0.1, 0.0, 0.2, 0.6])
+    assert model.kick_error([2e-4, -3e-4], level) == pytest.approx(2e-4 * level**3 - 3e-4 * level**5, abs=1e-18)
+    assert np.all(model.kick_error([0.0, 0.0], level) == 0)
+
+
+def test_the_kick_gives_its_third_harmonic_through_the_biquad():
+    # u_s = u + k3 u^3 puts k3 A^2 / 4 of the fundamental at 3 kHz on Cin, which the biquad passes with its own gain
+    k3 = -5e-4
+    params = model.ideal(prefilter_kick=np.array([k3, 0.0]))
+    samples = model.record_samples(1e3, RATE, 4096)
+    output = model.run(params, [model.THD_TONE], samples).output
+    amplitude, fundamental = model.spectrum(output, 1e3, RATE)
+    gains = biquad.transfers(biquad.design(), [1e3, 3e3])["u"]
+    expected = abs(k3) * model.THD_TONE[1] ** 2 / 4 * abs(gains[1] / gains[0])
+    assert amplitude[3 * fundamental] / amplitude[fundamental] == pytest.approx(expected, rel=1e-3)
+    assert model.thd_case(params)["thd_db"] == pytest.approx(20 * math.log10(expected), abs=0.01)
+    # twice the coefficient is 6 dB more, and a fifth order alone leaves the third harmonic at 5/16 A^4 k5
+    doubled = model.ideal(prefilter_kick=np.array([2 * k3, 0.0]))
+    assert model.thd_case(doubled)["thd_db"] == pytest.approx(20 * math.log10(2 * expected), abs=0.01)
+    fifth = model.ideal(prefilter_kick=np.array([0.0, 1e-3]))
+    output = model.run(fifth, [model.THD_TONE], samples).output
+    amplitude, fundamental = model.spectrum(output, 1e3, RATE)
+    expected = 1e-3 * 5 / 16 * model.THD_TONE[1] ** 4 * abs(gains[1] / gains[0])
+    assert amplitude[3 * fundamental] / amplitude[fundamental] == pytest.approx(expected, rel=1e-3)
+
+
 # parameters
 
 @pytest.mark.parametrize("changes, named", [
+    ({"prefilter_kick": np.array([1e-4, 1e-4, 1e-4])}, "prefilter_kick holds 3 coefficients"),
+    ({"prefilter_kick": np.array([1e-4, math.nan])}, "prefilter_kick holds a non-finite"),
+    ({"prefilter_kick": None}, "prefilter_kick is missing"),
     ({"cin_f": None}, "cin_f is missing"),
     ({"ci1_f": math.nan}, "ci1_f"),
     ({"cc_f": -2e-12}, "cc_f"),

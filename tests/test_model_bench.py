@@ -36,3 +36,9 @@ def test_the_noise_grid_holds_flicker_noise():
     on_grid = np.interp(band, model_bench.NOISE_GRID_HZ,
                         noise_model.folded(frequency, density, model_bench.NOISE_GRID_HZ))
     assert np.trapezoid(on_grid, band) == pytest.approx(exact, rel=1e-3)
+
+
+def test_the_kick_third_harmonic_of_each_order():
+    # cos^3 holds cos 3x / 4, cos^5 holds 5 cos 3x / 16
+    assert model_bench.kick_hd3_db([1e-3, 0.0], 0.5) == pytest.approx(20 * np.log10(1e-3 * 0.25 / 4))
+    assert model_bench.kick_hd3_db([0.0, 1e-2], 0.5) == pytest.approx(20 * np.log10(1e-2 * 5 / 16 * 0.5**4))

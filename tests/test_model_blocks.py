@@ -277,3 +277,35 @@ def test_mim_mismatch_from_the_header(tmp_path, monkeypatch):
     header.write_text(f".param mismatch_factor=1\n.include {tmp_path}/global.spice\n")
     with pytest.raises(model_blocks.BlockError):
         model_blocks.mim_mismatch()
+
+
+# Cin's kick on the prefilter
+
+def test_kick_curve_finds_the_odd_orders_in_the_linear_output():
+    levels = np.array([0.0, 0.15, 0.3, 0.45, 0.6])
+    gain, k3, k5 = 0.9992, -5e-4, 2e-4
+    plain = gain * levels
+    held = plain * (1 + 8e-5) + k3 * plain**3 + k5 * plain**5
+    found, gain_error = model_blocks.kick_curve(levels, held, plain)
+    assert gain_error == pytest.approx(8e-5, rel=1e-6)
+    assert found == pytest.approx([k3, k5], rel=1e-6)
+
+
+def test_kick_curve_refuses_unbalanced_halves_a_bent_reference_and_too_few_levels():
+    levels = np.array([0.0, 0.15, 0.3, 0.45, 0.6])
+    with pytest.raises(model_blocks.BlockError, match="halves"):
+        model_blocks.kick_curve(levels, levels + 1e-3, levels)
+    with pytest.raises(model_blocks.BlockError, match="line"):
+        model_blocks.kick_curve(levels, levels, levels + 2e-2 * levels**3)
+    with pytest.raises(model_blocks.BlockError, match="levels"):
+        model_blocks.kick_curve(levels[:3], levels[:3], levels[:3])
+
+
+def test_kick_levels_hold_each_level_before_and_after_its_step():
+    points, stop = model_blocks.kick_levels()
+    times, values = np.array(points).T
+    assert np.all(np.diff(times) > 0) and times[-1] == pytest.approx(stop)
+    for index, level in enumerate(model_blocks.KICK_LEVELS):
+        end = model_blocks.KICK_FIRST_HOLD + index * (model_blocks.KICK_RISE + model_blocks.KICK_HOLD)
+        window = np.linspace(end - model_blocks.KICK_HOLD, end, 50)
+        assert np.interp(window, times, values) == pytest.approx(level, abs=1e-12)
