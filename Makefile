@@ -50,7 +50,7 @@ thd-variants: $(addprefix thd-variant-,$(THD_VARIANTS))
 thd-variant-%:
 	mkdir -p build/thd_variants
 	THD_VARIANT=$* THD_RELTOL=$(THD_RELTOL) $(SIGNOFF) sim $(CONFIG) thd_variants --corner $(CORNER) \
-		--out build/thd_variants/$*_$(THD_RELTOL) > build/thd_variants/$*_$(THD_RELTOL).txt
+		--out build/thd_variants/$*_$(CORNER)_$(THD_RELTOL) > build/thd_variants/$*_$(CORNER)_$(THD_RELTOL).txt
 
 # outside CI: the divider bench at tt with sources of the logic's edges in place of the co-simulation
 divider-pulse:
