@@ -19,7 +19,6 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "distortion.sp"
 LEVELS = [ROOT / "cells" / f"{name}.spice" for name in ("prefilter", "integrator1", "integrator2", "channel")]
 LEVELS.append(ROOT / "benches" / "next_stage.spice")
-SWITCH = ROOT / "cells" / "switch_boot.spice"
 INPUTS = re.compile(r"(?m)^\.include\s+channel_inputs\.spice\s*$")
 RELTOL = re.compile(r"(?m)^\.options reltol=1e-4$")
 TRAN = re.compile(r"(?m)^tran 200n 5\.51m 1\.45m$")
@@ -70,22 +69,14 @@ bswitch a b i = v(a, b) * {ON.format(gate="ph", vdd="vdd", twice_ohm=2 * BOOT_ON
 
 # What each variant replaces. ota: integrators whose OTA becomes ota_linear. switches: integrators whose
 # switch_boot instances become switch_fixed. plates: integrators whose right-plate nfets (to vcmi and to the
-# summing nodes, on the early phases) become ideal switches. bare: integrators whose switch_boot loses the
-# junctions of its main device. buffer: the prefilter drives plain capacitors of Cin's size, and a copy of its
-# output feeds integrator1.
+# summing nodes, on the early phases) become ideal switches. buffer: the prefilter drives plain capacitors of
+# Cin's size, and a copy of its output feeds integrator1.
 VARIANTS = {
-    "plain": {},
     "linear_otas": {"ota": ["integrator1", "integrator2"]},
-    "linear_ota1": {"ota": ["integrator1"]},
-    "linear_ota2": {"ota": ["integrator2"]},
     "fixed_switches": {"switches": ["integrator1", "integrator2"]},
-    "fixed_switches1": {"switches": ["integrator1"]},
-    "fixed_switches2": {"switches": ["integrator2"]},
     "ideal_plates": {"plates": ["integrator1", "integrator2"]},
-    "ideal_plates1": {"plates": ["integrator1"]},
-    "ideal_plates2": {"plates": ["integrator2"]},
-    "bare_switches": {"bare": ["integrator1", "integrator2"]},
     "buffered_prefilter": {"buffer": True},
+    "buffered_linear_otas": {"buffer": True, "ota": ["integrator1", "integrator2"]},
 }
 
 
@@ -144,21 +135,6 @@ def ideal_plates(body):
     return body
 
 
-def bare_switch():
-    """switch_boot as switch_boot_bare, its main device without junctions."""
-    text = block(SWITCH.read_text(), "switch_boot").group(0)
-    text = text.replace(".subckt switch_boot ", ".subckt switch_boot_bare ").replace(".ends switch_boot",
-                                                                                  ".ends switch_boot_bare")
-    text, count = re.subn(r"(?m)^(xmain .*?) ad=\S+ as=\S+ pd=\S+ ps=\S+", r"\1 ad=0 as=0 pd=0 ps=0", text)
-    if count != 1:
-        raise VariantError("switch_boot's main device was not found with its junctions")
-    return text + "\n"
-
-
-def bare_switches(body):
-    return re.sub(r"(?m)^(x\S+ .*) switch_boot$", r"\1 switch_boot_bare", body)
-
-
 def buffered(text):
     def change(body):
         body, count = re.subn(r"(?m)^xprefilter inp inn up un (.*) prefilter$",
@@ -187,10 +163,6 @@ def levels(variant):
         text = edited(text, f"{cell}_network", fixed_switches)
     for cell in variant.get("plates", []):
         text = edited(text, f"{cell}_network", ideal_plates)
-    if variant.get("bare"):
-        text += bare_switch()
-    for cell in variant.get("bare", []):
-        text = edited(text, f"{cell}_network", bare_switches)
     if variant.get("buffer"):
         text = buffered(text)
     return text
