@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, noise
+from . import measure, model, noise
 
 NETWORKS = ("integrator1_transfer", "integrator2_transfer", "integrator2_hold")
 ERROR_LINE = re.compile(r"(?i)^\s*error|singular|timestep too small|aborted|no such vector|can't find|cannot")
@@ -23,20 +23,20 @@ SETTLE_GUARD = 2e-9
 LARGE_STEP = (1.0, 16e-6, 1e-9)
 SMALL_STEP = (0.01, 2e-6, 0.5e-9)
 
-# Cin's kick: levels at the source EMF, their steps and holds, and how they are read. The prefilter lags a
-# 40 us raised-cosine step of 0.1 V by 50 mV and overshoots by 3 mV, which its poles (about 14 us) had not
-# cleared 60 us later, so the steps are longer and the holds ten of those time constants.
+# Cin's kick: levels at the source EMF up to 1.8 Vpp, the top of the datasheet's THD plot, their steps and
+# holds, and how they are read. The prefilter lags a 40 us raised-cosine step of 0.1 V by 50 mV and overshoots
+# by 3 mV, which its poles (about 14 us) had not cleared 60 us later, so the steps are longer and the holds ten
+# of those time constants.
 CLOCK_HZ = 256e3
 PHASE_GAP = 10e-9
 EARLY_LEAD = 5e-9
-KICK_LEVELS = (0.0, 0.15, 0.3, 0.45, 0.6)
+KICK_LEVELS = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
 KICK_FIRST_HOLD = 100e-6
 KICK_RISE = 60e-6
 KICK_RISE_POINTS = 24
 KICK_HOLD = 140e-6
 KICK_READ = 6
 KICK_AFTER_EDGE = 5e-9
-KICK_ORDERS = (3, 5)
 
 NEXT_STAGE = noise.ROOT / "benches" / "next_stage.spice"
 OTA_SCHEMATIC = noise.ROOT / "cells" / "ota_folded.spice"
@@ -457,7 +457,7 @@ wrdata {name}.dat edge held plain level"""
     return np.array(KICK_LEVELS), held, plain
 
 
-def kick_curve(levels, held, plain, orders=KICK_ORDERS):
+def kick_curve(levels, held, plain, orders=model.KICK_ORDERS):
     """Coefficients k of the error that the kick leaves on the sampled level u, e(u) = sum k_i u^i over the odd
     orders above one, and the kick's own gain error at the sampling node, from the held levels and the plain
     prefilter's output at each source level (all differential and odd in the level).
