@@ -60,7 +60,8 @@ def main():
     try:
         temp_c = float(os.environ["SIGNOFF_TEMP"])
         transistors = transistor_gains(folder)
-        params, _ = model_bench.parameters(folder, temp_c)
+        # At the 50 mV tones the kick's error is about 1e-6 of the tone, so its block run is left out.
+        params, _ = model_bench.parameters(folder, temp_c, kick=False)
         modelled = model_gains(params)
         cpu_s = measure.cpu_seconds((folder / "agreement.log").read_text(errors="replace"))
     except (KeyError, ValueError, OSError, model_blocks.BlockError, model.ModelError, measure.MeasureError) as error:

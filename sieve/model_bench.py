@@ -21,8 +21,9 @@ NETWORKS = {"transfer1": "integrator1_transfer", "transfer2": "integrator2_trans
 SOURCES = {"transfer1": "s1", "transfer2": "s2", "hold2": "h2"}
 
 
-def parameters(folder, temp_c):
-    """The model's parameters from this corner's block runs, and the scalar figures to print beside them."""
+def parameters(folder, temp_c, kick=True):
+    """The model's parameters from this corner's block runs, and the scalar figures to print beside them.
+    Without kick, Cin's kick on the prefilter is left out and its block run is not made."""
     capacitors, _, sigma = model_blocks.capacitors(folder)
     shown = {f"{name}_pf": 1e12 * getattr(capacitors, name) for name in model.CAPACITORS}
     shown |= {f"{name}_sigma_pct": 100 * sigma[name] for name in model.CAPACITORS}
@@ -73,11 +74,13 @@ def parameters(folder, temp_c):
         shown[f"prefilter_{frequency / 1e3:.0f}k_db"] = 20 * np.log10(abs(np.interp(frequency, PREFILTER_HZ, response)))
 
     # Cin's kick on the prefilter, and the third harmonic it gives a tone of the THD case's level at the prefilter
-    kick, shown["prefilter_kick_gain_error"] = model_blocks.kick_curve(*model_blocks.prefilter_kick(folder))
-    for coefficient, order in zip(kick, model.KICK_ORDERS):
-        shown[f"prefilter_kick_k{order}"] = coefficient
-    shown["prefilter_kick_hd3_db"] = kick_hd3_db(kick, model.THD_TONE[1] * abs(np.interp(model.THD_TONE[0],
-                                                                                          PREFILTER_HZ, response)))
+    coefficients = np.zeros(len(model.KICK_ORDERS))
+    if kick:
+        coefficients, shown["prefilter_kick_gain_error"] = model_blocks.kick_curve(*model_blocks.prefilter_kick(folder))
+        for coefficient, order in zip(coefficients, model.KICK_ORDERS):
+            shown[f"prefilter_kick_k{order}"] = coefficient
+        level = model.THD_TONE[1] * abs(np.interp(model.THD_TONE[0], PREFILTER_HZ, response))
+        shown["prefilter_kick_hd3_db"] = kick_hd3_db(coefficients, level)
 
     # the noise bench's estimate from these same runs, to hold the model's noise against
     variances = noise_model.output_variance(capacitors, noise.sampled_spectra(capacitors, continuous, temp_c))
@@ -88,7 +91,7 @@ def parameters(folder, temp_c):
         **{f"{name}_sigma": sigma[name] for name in model.CAPACITORS},
         **curves, **settling,
         prefilter_hz=np.concatenate([[0.0], PREFILTER_HZ]), prefilter_gain=np.concatenate([[response[0]], response]),
-        prefilter_kick=kick,
+        prefilter_kick=coefficients,
         prefilter_noise_hz=NOISE_GRID_HZ, prefilter_noise_v2_per_hz=folded, ota_noise_hz=NOISE_GRID_HZ, **ota_noise,
         temp_c=temp_c)
     model.check(found)

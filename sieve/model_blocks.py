@@ -431,8 +431,8 @@ xloadn platen vcmi sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 .options reltol=1e-5
 """
     # KLU stalls the time step at the first phase edge with both prefilters in the deck; the default solver runs.
-    analysis = f"""save v(p1e) v(xnetwork.plate_inp) v(xnetwork.plate_inn) v(xnetwork.right_n) v(xnetwork.right_p) v(platep) v(platen)
-+ v(level)
+    analysis = f"""save v(p1e) v(xnetwork.plate_inp) v(xnetwork.plate_inn) v(xnetwork.right_n) v(xnetwork.right_p)
++ v(platep) v(platen) v(level)
 tran 100n {stop:.9g}
 let edge = v(p1e)
 let held = v(xnetwork.plate_inp, xnetwork.right_n) - v(xnetwork.plate_inn, xnetwork.right_p)

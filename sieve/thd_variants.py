@@ -101,8 +101,8 @@ def edited(text, name, change):
 
 
 def linear_ota(body):
-    body, count = re.subn(r"(?m)^(xota .*) ota_folded(_wired)?$", lambda m: f"{m.group(1)} ota_linear{m.group(2) or ''}",
-                          body)
+    body, count = re.subn(r"(?m)^(xota .*) ota_folded(_wired)?$",
+                          lambda found: f"{found.group(1)} ota_linear{found.group(2) or ''}", body)
     if count != 1:
         raise VariantError("an integrator holds no single xota")
     return body
