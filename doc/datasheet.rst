@@ -165,9 +165,11 @@ sampling capacitors gives half of the noise power, the prefilter a fifth and the
 THD against input level from the error model. At 1 Vpp the worst corner, ss_hot, stays 29 dB inside the
 limit, and it reaches the limit near 1.6 Vpp, where the OTAs' gain has fallen with swing. The transistor
 channel at tt reads -94 dB at 1 Vpp (``make distortion`` and ``make distortion_tight``, schematic, reltol 1e-4
-and 1e-5, 2026-12-25), 20 dB above the model, and most of it arises in the integrators, in a way that the
-model does not hold yet (error model notes). The model's SNR with that tone, over 20 Hz to 4 kHz, is 80.1 to
-82.5 dB over the corners.
+and 1e-5, 2026-12-25), 20 dB above the model of this run. Most of it comes from Cin's kick on the prefilter,
+which the model of this run did not hold. With the kick the model reads -93.0 dB at tt and -88.8 dB at ss_hot
+(model bench on the schematic blocks, 2026-12-26, error model notes, section Where the third harmonic
+arises), and the table and plot follow at the next clean-clone run. The model's SNR with that tone, over 20 Hz
+to 4 kHz, is 80.1 to 82.5 dB over the corners.
 
 .. image:: datasheet_ripple_seeds.png
 

@@ -22,6 +22,10 @@ What the model carries
   refresh capacitors as it holds. The OTA's own 20 pF a side, the sense capacitors and the wire keep their
   charge. In a transfer the output first jumps against its step, and in the hold it drops to some 0.83 of
   x2 before the OTA pulls it back. The loads are read from the netlists with the corner's MIM law.
+- Cin's kick on the prefilter. Cin's left plate is reset to vcm in phase 2, so each phase 1 starts by
+  drawing Cin u/2 a side from the prefilter's output, and the part of the prefilter's answer that is not
+  linear in u is still there when p1e opens. The level that Cin holds is u + k3 u^3 + k5 u^5, with u the
+  prefilter's linear output (section Where the third harmonic arises, below).
 - Capacitor mismatch: each capacitor of each side gets a seeded relative error with the kit's MIM sigma for
   its total area. The differential channel sees the mean of the two sides.
 - Sampled kT/C noise of Cin, Cfb, Cc and Cd (4 kT/C differential per capacitor per period, seeded), and the
@@ -68,7 +72,7 @@ Parameters from block runs
 --------------------------
 
 The model bench runs these decks at the corner's process, supply and temperature, through the sign-off's
-header and netlist, in 20 to 30 s:
+header and netlist, in about 4.5 minutes, most of it the kick's run:
 
 .. list-table::
    :header-rows: 1
@@ -86,6 +90,11 @@ header and netlist, in 20 to 30 s:
      - 1.83 us, the shortest phase of the clocks bench less the early phase's lead
    * - Prefilter response and noise
      - .ac and .noise of the prefilter with its 1 kohm source and integrator1's input as load
+   * - Cin's kick on the prefilter (k3, k5)
+     - the prefilter driving integrator1's own input network on ideal phases, its summing nodes, feedback
+       inputs and outputs on sources, at held source levels of 0 to 0.9 V differential, beside a second
+       prefilter on Cin as a plain capacitor. The difference of the two at the end of phase 1 is fitted with
+       odd powers (reltol 1e-5, about 4 minutes of CPU)
    * - Capacitors and their mismatch
      - read from the netlists with the MIM law of the corner, sigma from the kit's mismatch coefficient
    * - Loads on each output, and the part switched on as a phase starts
@@ -142,10 +151,11 @@ the noise bench's estimate built from the same block runs.
 
 The noise here is at each corner's own temperature. The sign-off's noise row is run at 125 C at every corner.
 
-The OTAs' gain falls fastest with swing at ss_hot, where THD is worst, 29 dB inside the limit of -66 dB.
-At 1 Vpp the integrators swing about 0.5 V. Every phase slews, once the kick is counted, but what is left
-at the end of a phase stays far below a microvolt, so in this model the distortion comes from the gain curve
-alone.
+The thd_db column of that run predates Cin's kick in the model, and there the distortion came from the
+OTAs' gain curve alone. Their gain falls fastest with swing at ss_hot, which was then the worst corner. At
+1 Vpp the integrators swing about 0.5 V. Every phase slews, once the kick at the OTA's output is counted, but
+what is left at the end of a phase stays far below a microvolt. The model's THD with Cin's kick is in the
+section Where the third harmonic arises, below.
 
 Agreement with the transistors
 ------------------------------
@@ -375,6 +385,183 @@ integrator1's output -92.2 dB, so most of the output's third harmonic arises in 
 prefilter. At ss_hot integrator1's output carries more than the prefilter's at 1e-4 as well, and there the
 integrators' OTAs, whose gain falls with swing, add a share that the model holds (-95.5 dB against -91.0 dB).
 
-The mechanism is not settled yet. Which part of the integrators (the OTAs' gain over the swing, the switches'
-charge, a junction's capacitance) gives the third harmonic at tt was not split at 1e-5, and the model's THD at tt
-stays 20 dB below the transistors' (``signoff/pending``). Both readings are far inside the limit of -66 dB.
+The prefilter's output at the end of phase 2 is not what integrator1 takes, though. Cin holds the level of
+the end of phase 1, and the runs below show that this level carries most of the channel's third harmonic.
+
+Where the third harmonic arises
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make thd-variants`` runs the distortion bench over the first cycle of its record at reltol 1e-4 with one part
+of the channel replaced, one run a variant (``sieve/thd_variants.py``, outside CI). The stand-ins are:
+
+- for an integrator's OTA, a linear one with the gain of the static curve at 0 V, the gm of one input device,
+  its gate capacitance and the same band capacitors,
+- for the integrators' switch_boot instances, resistors of 250 ohm that their phase turns on and off, with no
+  charge or junctions,
+- for the right-plate nfets, the same with 400 ohm,
+- for the prefilter's load, plain capacitors of Cin's size, while a copy of the prefilter's output feeds
+  integrator1 through 100 ohm.
+
+Only the channel output is read, since the inner nodes need reltol 1e-5 (failure note on the inner nodes' THD
+at reltol 1e-4). Runs of 2026-12-26 on the schematic (``make thd-variant-NAME CORNER=tt``, and
+``CORNER=ss_hot`` where the table says so):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Replaced
+     - THD, dB
+     - Third, dB
+     - Fifth, dB
+     - CPU, s
+   * - none (first cycle of ``make distortion``, 2026-12-25)
+     - nothing
+     - -94.6
+     - -94.9
+     - -115.9
+     -
+   * - fixed_switches
+     - switch_boot in both integrators
+     - -95.2
+     - -96.7
+     - -101.0
+     - 1168
+   * - ideal_plates
+     - right-plate nfets in both integrators
+     - -94.5
+     - -94.9
+     - -108.6
+     - 1772
+   * - linear_otas
+     - both integrators' OTAs
+     - -90.8
+     - -90.8
+     - -115.1
+     - 1525
+   * - buffered_prefilter
+     - the prefilter's load
+     - -98.9
+     - -100.6
+     - -108.4
+     - 2102
+   * - buffered_prefilter at ss_hot
+     - the prefilter's load
+     - -99.2
+     - -100.4
+     - -107.6
+     - 2246
+
+Neither the switches nor the OTAs of the integrators carry the third harmonic. With ideal switches it stays
+within 2 dB, and with linear OTAs it grows by 4 dB. Freeing the prefilter of its switched load takes 5.7 dB off
+it. ``make distortion-kick`` then runs the prefilter alone on integrator1's input network with the THD case's
+tone and reads the level that Cin holds as p1e opens (``benches/distortion_kick.sp``, schematic, tt,
+2026-12-26, 1258 s of CPU for both tolerances):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Prefilter on integrator1's input network, tt
+     - reltol 1e-4
+     - reltol 1e-5
+   * - THD of the level Cin holds
+     - -89.6
+     - -91.6
+   * - Third harmonic of the level Cin holds
+     - -89.7
+     - -91.6
+   * - Third harmonic of the prefilter's output at the same instants
+     - -92.6
+     - -91.7
+   * - Prefilter alone on plain capacitors (``make distortion_prefilter``, 2026-12-25)
+     - -123.0
+     - -123.0
+
+So the mechanism is Cin's kick on the prefilter. Cin's left plate is reset to vcm in phase 2, and each phase 1
+starts by drawing Cin u/2 a side from the prefilter's output through the 20 kohm isolation resistor, a pulse
+of up to 12 uA at 1 Vpp. The Miller OTA is the one nonlinear part of the prefilter (its resistors and MIMs are
+linear in the kit's models), and its answer to that pulse is not quite linear in u. The part that R2 and C2
+pass into the filter's own capacitors relaxes with the prefilter's poles, some 14 us, so it is still there
+when p1e opens, and the level that Cin holds carries a third harmonic 30 dB above the prefilter's own. The
+biquad passes 3 kHz 1.2 dB below 1 kHz, which puts about -93 dB of third harmonic on the output. Read at the
+end of phase 2, the prefilter's output has had another half period to relax, which is why the split by block
+at reltol 1e-5 put less on it (-98.3 dB) than on integrator1's output.
+
+The prefilter's memory of the kick lasts a few clock periods, so at 1 kHz the error follows the level of the
+present sample, and the model takes it as a static odd curve of that level,
+
+    u_s = u + k3 u^3 + k5 u^5,
+
+with u the prefilter's linear output and u_s the level that Cin transfers (``model.kick_error``). The model
+bench fits k3 and k5 at each corner from held levels (Parameters from block runs). The same curve gives the
+third harmonic on Cin at the THD case's level (``prefilter_kick_hd3_db``), -92.5 dB at tt against -91.6 dB
+from the tone at reltol 1e-5, so the static curve holds what the tone shows to 0.9 dB. The linear part of the
+fit is a gain error of 4 to 7 parts in 1e5 (under 0.001 dB) and is left out, because the prefilter's measured
+response carries the gain. With the kick the model's gain at 2 kHz at tt moved by 6e-6 dB. Runs of the model
+bench with the kick on the schematic blocks (``signoff sim signoff/channel.toml model --corner CORNER``,
+2026-12-26), beside the model without it (clean-clone run of 370123a) and the transistor channel on the
+schematic (``make distortion`` and ``make distortion_tight``, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - k3, 1/V^2
+     - k5, 1/V^4
+     - Third harmonic on Cin, dB
+     - thd_db, model with the kick
+     - thd_db, model without it
+     - Transistor channel, dB
+   * - tt
+     - -3.93e-4
+     - 4.7e-5
+     - -92.5
+     - -93.0
+     - -114.3
+     - -93.8 (reltol 1e-5), -94.6 (1e-4)
+   * - ss_cold
+     - -3.85e-4
+     - -4.8e-5
+     - -92.0
+     - -92.4
+     - -112.5
+     - not run
+   * - ss_hot
+     - -4.10e-4
+     - 1.20e-4
+     - -92.6
+     - -88.8
+     - -95.5
+     - -91.0 (1e-4)
+   * - ff_cold
+     - -3.56e-4
+     - 6.2e-5
+     - -93.6
+     - -94.4
+     - -123.2
+     - not run
+
+The model now reads within 0.8 dB of the transistor channel at tt at reltol 1e-5 (1.6 dB from the reading at
+1e-4) and 2.2 dB above it at ss_hot, where the kick and the OTAs' gain curve add nearly in phase. ss_hot stays
+the worst corner in the model, at -88.8 dB, 22.8 dB inside the limit, and the kick's share is much the same at
+every corner.
+
+What the model still leaves out is smaller. Without the kick the transistor channel reads -98.9 dB at tt and
+-99.2 dB at ss_hot (buffered_prefilter), where the model without it reads -114.3 and -95.5 dB. So the
+integrators add a third harmonic near -100 dB at both corners that the OTAs' static curve does not describe,
+too little at tt and too much at ss_hot. At tt it is roughly opposite in phase to the kick's, because the
+channel reads about 1.5 dB better than the kick alone would give (-92.8 dB, the tone's -91.6 dB on Cin less the
+biquad's 1.2 dB at 3 kHz), and with linear OTAs it reads 4 dB worse. Which part of the integrators gives it is not split yet.
+
+The kick is a weakness of the prefilter's drive, not of the integrators. At 1 Vpp, the largest level that the
+datasheet gives for THD, it costs about 21 dB of THD at tt in the model (-93.0 dB against -114.3 dB without
+it) and 6.7 dB at ss_hot (-88.8 dB against -95.5 dB), and every corner stays more than 22 dB inside the limit
+of -66 dB. The Miller OTA's output stage carries 16.6 uA in its pull-up and 20.6 uA in its sink at tt
+(``signoff sim signoff/channel.toml headroom_miller --corner tt``, which runs at 1.6 V, 2026-12-26), so the
+pulse of 12 uA a side at 1 Vpp swings the pull-up over most of its current. The third harmonic grows with the
+square of the level, and at the 1.8 Vpp end of the datasheet's THD plot, where the pulse (22 uA) is more than
+the pull-up carries, the model gives -82.3 dB at tt against -95.5 dB without the kick. At ss_hot the OTAs'
+gain curve sets the plot's top end as before (-65.3 dB at 1.6 Vpp, -65.9 dB without the kick). No limit
+needs a change of circuit, and we leave the circuit as it is. Were THD near -100 dB ever asked for, the kick
+could be made gentler by a larger isolation resistor, at the cost of Cin's settling, or the Miller OTA's
+output stage could be given more current.

@@ -123,7 +123,10 @@ its output cell as transistors, is signed off at every corner by the rows of the
 above (clock divider notes).
 
 Outside CI, `make distortion` runs the transistor channel with the THD case's tone: -94.6 dB at tt and
--91.0 dB at ss_hot, beside -114.3 and -95.5 dB from the model (error model notes, section THD split by block).
+-91.0 dB at ss_hot, beside -114.3 and -95.5 dB from the model of that run. Most of it comes from Cin's kick on
+the prefilter (`make thd-variants`, `make distortion-kick`), which the model now holds: -93.0 dB at tt and
+-88.8 dB at ss_hot from the model bench on 2026-12-26 (error model notes, section Where the third harmonic
+arises). The THD row above follows at the next clean-clone run.
 
 ## Set-up and test
 
@@ -165,8 +168,10 @@ cells is committed as `cells/clock_divider.spice`), and `make divider-pulse` run
 sources of the same edges in place of the logic, for comparison (clock divider notes). The divider bench
 needs iverilog and vvp (Icarus 13) and ngspice's `ivlng` library for d_cosim. `make ripple-paths` runs the
 ripple bench on the worst mismatch sample with one path of the supply ripple taken away at a time (supply
-ripple notes), `make distortion CORNER=ss_hot` runs the THD case at another corner, and `make
-distortion_prefilter` runs the prefilter alone with it, all outside CI.
+ripple notes), `make distortion CORNER=ss_hot` runs the THD case at another corner, `make
+distortion_prefilter` runs the prefilter alone with it, `make distortion-kick` runs the prefilter on
+integrator1's input network with it, and `make thd-variants -j3` runs the THD case over one cycle with one part
+of the channel replaced at a time (about half an hour of CPU a variant), all outside CI.
 
 ## Layout of the repository
 
