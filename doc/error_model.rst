@@ -102,6 +102,10 @@ header and netlist, in about 4.5 minutes, most of it the kick's run:
    * - OTA noise at each summing node
      - .noise of ota_folded in each phase network, the noise bench's own decks
 
+The kick's run adds about half an hour of CPU to a clean-clone run of ``.ci/run``, because the model's planted
+fault reruns the model bench at every corner as well. The agreement bench builds its model without it, since at
+its 50 mV tones the kick's error is about 1e-6 of the tone.
+
 Figures
 -------
 
