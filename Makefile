@@ -43,7 +43,7 @@ distortion-kick:
 # outside CI: the distortion bench over one cycle with one part of the channel replaced, one run a variant:
 # make thd-variants -j3, or make thd-variant-linear_otas THD_RELTOL=1e-5
 THD_RELTOL ?= 1e-4
-THD_VARIANTS := linear_otas fixed_switches ideal_plates buffered_prefilter buffered_linear_otas
+THD_VARIANTS := linear_otas fixed_switches ideal_plates buffered_prefilter
 .PHONY: thd-variants distortion-kick
 thd-variants: $(addprefix thd-variant-,$(THD_VARIANTS))
 

@@ -76,7 +76,6 @@ VARIANTS = {
     "fixed_switches": {"switches": ["integrator1", "integrator2"]},
     "ideal_plates": {"plates": ["integrator1", "integrator2"]},
     "buffered_prefilter": {"buffer": True},
-    "buffered_linear_otas": {"buffer": True, "ota": ["integrator1", "integrator2"]},
 }
 
 
