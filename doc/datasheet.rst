@@ -14,7 +14,7 @@ Features
 - -3 dB corner 4 kHz within 0.4 % over process, supply and temperature, set by capacitor ratios
 - Prefilter loss of more than 40 dB at the clock frequency, droop under 0.04 dB at 4 kHz
 - Output noise under 40 uVrms (20 Hz to 4 kHz, 125 C), THD under -95 dB at 1 Vpp (error model)
-- Supply ripple rejection above 65 dB with mismatch
+- Supply ripple rejection above 75 dB with mismatch
 - A second corner of 2 kHz by a select input, with the clock divided from a 1.024 MHz master clock
 - 0.46 mW from 1.8 V with the clock running
 - Single supply 1.62 to 1.98 V, -40 to 125 C, no trim
@@ -173,9 +173,9 @@ to 4 kHz, is 80.1 to 82.5 dB over the corners.
 
 .. image:: datasheet_ripple_seeds.png
 
-Supply ripple rejection over the ten mismatch samples at tt (clean-clone run of commit 06d6dc3). The worst,
-sample 10, gives 66 dB, so every sample meets 55 dB and one misses the stretch goal of 70 dB. Without
-mismatch the two halves cancel the ripple to the simulator's accuracy (108 dB or more at the four corners). That figure is the symmetry of the
+Supply ripple rejection over the ten mismatch samples at tt (clean-clone run of commit 4a5b2a2, reltol 1e-5).
+The worst, sample 3, gives 75.6 dB, so every sample meets 55 dB and the stretch goal of 70 dB. Without
+mismatch the two halves cancel the ripple to the simulator's accuracy (112 dB or more at the four corners). That figure is the symmetry of the
 netlist, not a rejection, and the table marks its line as such, because the rejection of a real part is set
 by capacitor and transistor mismatch.
 

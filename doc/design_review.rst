@@ -131,5 +131,6 @@ last column names the bench, test or run that covers it, or says that it is not 
        10's ripple on the timing of the phase edges, which turned out to be the time step's: at reltol 1e-5,
        the ripple bench's tolerance now, sample 10 reads 80.1 dB and the timing path carries nothing. Sample 3
        read 69.0 dB at reltol 1e-5, and its ripple came through vcm at the prefilter and the mismatch of its
-       resistors, the path that the plan named. Resistors of four times the area lift it to 75.6 dB;
-       ripple_rejection_mismatch_stretch on the ten samples in the clean-clone CI run.
+       resistors, the path that the plan named. Resistors of four times the area lift it to 75.6 dB,
+       and the ten samples' worst is sample 3 at 75.6 dB in the clean-clone run of commit
+       4a5b2a2, so ripple_rejection_mismatch_stretch is met.

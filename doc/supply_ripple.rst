@@ -29,7 +29,8 @@ RIPPLE_SEED=N``, schematic, 2026-12-26):
      - 80.13
 
 Sample 3's ripple came through vcm at the prefilter and the mismatch of its resistors, and resistors of four
-times the area fixed it (last two sections).
+times the area fixed it (last two sections). With them the worst of the ten samples is sample 3 at
+75.6 dB (clean-clone run of commit 4a5b2a2).
 
 The bench's tolerance
 ---------------------
@@ -333,4 +334,32 @@ Half the prefilter's part predicts -2.83 + 1.07j uV, within 0.3 uV of the run. T
 moved little (``signoff sim signoff/channel.toml prefilter loop_prefilter`` at the four corners, same day):
 attenuation at 256 kHz 42.91 dB at ff_cold, droop at 4 kHz -0.011 dB at tt, phase margins 72.25 and 81.16
 degrees at ff_cold. The resistors' body grows from 30,000 to 119,000 um2, which the datasheet's area estimate
-carries. The other rows and all ten samples are in the clean-clone CI run of this change.
+carries. In the clean-clone run of ``.ci/run`` of this change (commit 4a5b2a2, 2026-12-26, schematic,
+reltol 1e-5) the ten samples at tt read as follows, the worst sample 3 at 75.6 dB, so every sample
+meets the stretch goal of 70 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - rejection_db
+     - 100.04
+     - 77.60
+     - 75.61
+     - 79.20
+     - 81.03
+     - 77.50
+     - 88.89
+     - 83.76
+     - 75.89
+     - 87.70

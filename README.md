@@ -103,9 +103,9 @@ transistors'.
 | mean differential output with the inputs at rest, with integrator1 extracted | at least -1, at most 1 mV | 0.07 | tt | met |
 
 The two ripple rows marked no mismatch run the four corners without it. There the two halves cancel the
-ripple to the simulator's accuracy, so their 108 dB (ff_cold) is the symmetry of the netlist and not a
-rejection. The channel's rejection is the worst of the ten mismatch samples, 66 dB at tt sample 10, and the
-channel with integrator1 extracted gives 84 dB at tt.
+ripple to the simulator's accuracy, so their 112 dB (ff_cold) is the symmetry of the netlist and not a
+rejection. The channel's rejection is the worst of the ten mismatch samples, 75.6 dB at tt sample 3, and the
+channel with integrator1 extracted gives 85 dB at tt.
 
 The clock divider's rows were met in the same run. The figures below, with the counts of checks, are from
 `signoff sim signoff/channel.toml divider_logic divider_flow` on 2026-12-25, the flow also run once more under
@@ -151,10 +151,12 @@ make check
 It runs the pytest checks of the measurement, noise, model and netlist code, draws and extracts integrator1 (`make layout`), runs
 `signoff run signoff/channel.toml` (the schematic channel) and `signoff run signoff/integrator1.toml` (DRC,
 LVS and extraction of integrator1, and the channel with the extracted integrator1) side by side, then prints
-`signoff/pending`. On 8 cores, one clean-clone run of `.ci/run` on 2026-12-25 (commit 06d6dc3) took 2618 s
-(44 min) and 295.7 CPU-min, and the same work at commit 643a1ed 2862 s and 327.1 CPU-min, over the aim of
-30 min and 200 CPU-min (Simulation time and accuracy of the channel benches, section CI time). By its CPU time the same work would take about 2.5 hours on two cores, past the two
-hours that a CI run may take.
+`signoff/pending`. On 8 cores, the clean-clone run of `.ci/run` at commit 643a1ed took 2862 s and 327.1
+CPU-min, over the aim of 30 min and 200 CPU-min (Simulation time and accuracy of the channel benches, section
+CI time). The ripple bench now runs at reltol 1e-5, 1.7 times the CPU a run, and the clean-clone run of
+commit 4a5b2a2 on 2026-12-26 was still in its last faults after 116 minutes, its first 22 of them shared with
+a second run, so its time is not a measure yet. By CPU time the work takes well over two hours on two cores,
+past the two hours that a CI run may take.
 
 `make sim` runs the response bench at tt and prints the gains. `python3 -m sieve.edge_census DECK` counts the time
 steps and Newton iterations of a response deck that `signoff sim` wrote, over ten clock periods from 0.4 ms, and
