@@ -13,7 +13,7 @@ Features
 
 - -3 dB corner 4 kHz within 0.4 % over process, supply and temperature, set by capacitor ratios
 - Prefilter loss of more than 40 dB at the clock frequency, droop under 0.04 dB at 4 kHz
-- Output noise under 40 uVrms (20 Hz to 4 kHz, 125 C), THD under -95 dB at 1 Vpp (error model)
+- Output noise under 40 uVrms (20 Hz to 4 kHz, 125 C), THD under -89 dB at 1 Vpp (error model)
 - Supply ripple rejection above 75 dB with mismatch
 - A second corner of 2 kHz by a select input, with the clock divided from a 1.024 MHz master clock
 - 0.46 mW from 1.8 V with the clock running
@@ -162,13 +162,11 @@ sampling capacitors gives half of the noise power, the prefilter a fifth and the
 
 .. image:: datasheet_thd.png
 
-THD against input level from the error model. At 1 Vpp the worst corner, ss_hot, stays 29 dB inside the
-limit, and it reaches the limit near 1.6 Vpp, where the OTAs' gain has fallen with swing. The transistor
-channel at tt reads -94 dB at 1 Vpp (``make distortion`` and ``make distortion_tight``, schematic, reltol 1e-4
-and 1e-5, 2026-12-25), 20 dB above the model of this run. Most of it comes from Cin's kick on the prefilter,
-which the model of this run did not hold. With the kick the model reads -93.0 dB at tt and -88.8 dB at ss_hot
-(model bench on the schematic blocks, 2026-12-26, error model notes, section Where the third harmonic
-arises), and the table and plot follow at the next clean-clone run. The model's SNR with that tone, over 20 Hz
+THD against input level from the error model, which now holds Cin's kick on the prefilter (clean-clone
+run of commit 4a5b2a2, model with parameters from the schematic blocks). At 1 Vpp the model reads -94.2 dB at
+tt and -89.5 dB at ss_hot, the worst corner, 23 dB inside the limit. The transistor channel at tt reads -94 dB
+at 1 Vpp (``make distortion`` and ``make distortion_tight``, schematic, reltol 1e-4 and 1e-5, 2026-12-25) and
+-91.0 dB at ss_hot (error model notes, section Where the third harmonic arises). The model's SNR with that tone, over 20 Hz
 to 4 kHz, is 80.1 to 82.5 dB over the corners.
 
 .. image:: datasheet_ripple_seeds.png

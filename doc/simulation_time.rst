@@ -342,8 +342,8 @@ After the second round below, clean-clone runs of ``.ci/run`` (empty HOME, 8 cor
      - 327.1 min
      - the same benches alone on the machine (the commits since 06d6dc3 add notes and runs outside CI)
    * - 2026-12-26, commit 4a5b2a2
-     - over 6960 s, not finished when recorded
-     - not measured
+     - 7340 s
+     - 683.1 min
      - the ripple bench at reltol 1e-5 (15 runs, 1260 to 1440 s each for the samples and 1408 s at ff_cold),
        the model bench with the kick's block run, the prefilter's larger resistors; its first 22 minutes shared
        the machine with a second clean-clone run (stopped), whose load put the three nominal ripple runs that

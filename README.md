@@ -49,7 +49,7 @@ stage samples it in phase 2 from the `sample` port.
 
 ## Results
 
-The rows are the sign-off's own, from one clean-clone run of `.ci/run` on 2026-12-25 (commit 06d6dc3): the
+The rows are the sign-off's own, from one clean-clone run of `.ci/run` on 2026-12-26 (commit 4a5b2a2): the
 channel rows on the schematic (`signoff/channel.toml`), THD and the agreement rows from the error model with
 its parameters from block runs at each corner, and the last three rows with integrator1 extracted from its
 layout (`signoff/integrator1.toml`, which also passed DRC, LVS and its layout fault). "Worst" is over the four
@@ -63,22 +63,22 @@ transistors'.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| -3 dB corner of the transistor channel, 4 kHz within 3 percent | at least 3880, at most 4120 Hz | 3990 | ss_hot | met on the schematic |
+| -3 dB corner of the transistor channel, 4 kHz within 3 percent | at least 3880, at most 4120 Hz | 4000 | tt | met on the schematic |
 | gain at 2 kHz of the transistor channel, design -0.264 dB within 0.2 dB | at least -0.464, at most -0.064 dB | -0.27 | tt | met on the schematic |
 | gain at 2 kHz of the transistor channel, design -0.264 dB within 0.2 dB | at least -0.464, at most -0.064 dB | -0.28 | ff_cold | met on the schematic |
-| transistor prefilter, loss at 256 kHz against its low-frequency gain | at least 40 dB | 42.8 | ff_cold | met on the schematic |
-| transistor prefilter, low-frequency gain minus gain at 4 kHz | at least -0.1, at most 0.1 dB | 0.036 | ss_hot | met on the schematic |
-| transistor channel, 20 mV ripple over its 1 kHz differential output | at least 55 dB | 108 | ff_cold, no mismatch | met on the schematic |
-| transistor channel with mismatch, 20 mV ripple over its 1 kHz differential output | at least 55 dB | 66 | tt sample 10 | met on the schematic |
-| stretch goal of the specification | at least 70 dB | 108 | ff_cold, no mismatch | met on the schematic (stretch) |
-| stretch goal of the specification, on the mismatch seeds | at least 70 dB | 66.4 | tt sample 10 | missed on the schematic (stretch) |
+| transistor prefilter, loss at 256 kHz against its low-frequency gain | at least 40 dB | 42.9 | ff_cold | met on the schematic |
+| transistor prefilter, low-frequency gain minus gain at 4 kHz | at least -0.1, at most 0.1 dB | -0.011 | tt | met on the schematic |
+| transistor channel, 20 mV ripple over its 1 kHz differential output | at least 55 dB | 113 | ff_cold, no mismatch | met on the schematic |
+| transistor channel with mismatch, 20 mV ripple over its 1 kHz differential output | at least 55 dB | 76 | tt sample 3 | met on the schematic |
+| stretch goal of the specification | at least 70 dB | 113 | ff_cold, no mismatch | met on the schematic (stretch) |
+| stretch goal of the specification, on the mismatch seeds | at least 70 dB | 75.6 | tt sample 3 | met on the schematic (stretch) |
 | estimate: .noise of the prefilter and OTAs plus computed sampled kT/C of every switched capacitor | at most 50 uVrms | 40 | ff_cold temp=125 | met on the schematic |
 | stretch goal of the specification, same estimate | at most 30 uVrms | 39.9 | ff_cold temp=125 | missed on the schematic (stretch) |
-| error model, 1 kHz at 1 Vpp differential, parameters from this corner's block runs | at most -66 dB | -95 | ss_hot | met on the schematic |
-| magnitude of model minus transistor channel gain at 2 kHz | at most 0.1 dB | 0.006 | tt | met on the schematic |
+| error model, 1 kHz at 1 Vpp differential, parameters from this corner's block runs | at most -66 dB | -89 | ss_hot | met on the schematic |
+| magnitude of model minus transistor channel gain at 2 kHz | at most 0.1 dB | 0.007 | ss_cold | met on the schematic |
 | transistor channel with clock running, from the supply current averaged over whole clock periods | at most 0.9 mW | 0.46 | tt | met on the schematic |
-| worst residual at the end of a phase as a share of its step; 0.05 percent sits below the THD limit | at most 0.05 % | 0.031 | ff_cold | met on the schematic |
-| phase margin of the Miller OTA's differential loop in the prefilter | at least 60 deg | 73 | ff_cold | met |
+| worst residual at the end of a phase as a share of its step; 0.05 percent sits below the THD limit | at most 0.05 % | 0.027 | ff_cold | met on the schematic |
+| phase margin of the Miller OTA's differential loop in the prefilter | at least 60 deg | 72 | ff_cold | met |
 | phase margin of the Miller OTA's common-mode loop | at least 45 deg | 81 | ff_cold | met |
 | phase margin of the first folded-cascode OTA's differential loop, worse phase | at least 60 deg | 87 | ff_cold | met on the schematic |
 | phase margin of the first folded-cascode OTA's common-mode loop | at least 45 deg | 53.8 | ss_hot | met on the schematic |
@@ -88,18 +88,18 @@ transistors'.
 | least lead of each early phase's falling edge over its phase's | at least 2 ns | 4.9 | ff_cold | met on the schematic |
 | shortest high time of either phase | at least 1.85 us | 1.921 | ss_hot | met on the schematic |
 | prefilter output common mode from vcm after the source common mode rises from 0 V behind the supply | at most 50 mV | 9 | ss_cold | met on the schematic |
-| prefilter passband gain error of a 1 kHz tone after that late start | at least -0.1, at most 0.1 dB | -0.016 | ff_cold | met on the schematic |
+| prefilter passband gain error of a 1 kHz tone after that late start | at least -0.1, at most 0.1 dB | -0.015 | ff_cold | met on the schematic |
 | least drain-source margin over vdsat of the Miller OTA's saturated devices | at least 50 mV | 94 | ss_cold vdd=1.6 | met on the schematic |
 | least drain-source margin over vdsat of the folded-cascode OTA's saturated devices | at least 50 mV | 125 | ss_cold vdd=1.6 | met on the schematic |
-| switch_settling at ff, 125 C and 1.62 V, found by the crossing runs | at most 0.05 % | 0.019 | ff_cold temp=125 vdd=1.62 | met on the schematic |
-| magnitude of model minus transistor channel gain at 4 kHz; 0.05 dB there is a corner shift of about 0.6 % | at most 0.05 dB | 0.004 | tt | met on the schematic |
-| -3 dB corner of the transistor channel at the divider's 2 kHz setting, 2 kHz within 3 % | at least 1940, at most 2060 Hz | 1997 | ff_cold | met on the schematic |
+| switch_settling at ff, 125 C and 1.62 V, found by the crossing runs | at most 0.05 % | 0.020 | ff_cold temp=125 vdd=1.62 | met on the schematic |
+| magnitude of model minus transistor channel gain at 4 kHz; 0.05 dB there is a corner shift of about 0.6 % | at most 0.05 dB | 0.005 | ss_cold | met on the schematic |
+| -3 dB corner of the transistor channel at the divider's 2 kHz setting, 2 kHz within 3 % | at least 1940, at most 2060 Hz | 1998 | ff_cold | met on the schematic |
 | gain at 1 kHz at the 2 kHz setting, design -0.264 dB within 0.2 dB | at least -0.464, at most -0.064 dB | -0.28 | ff_cold | met on the schematic |
-| shortest high time of either phase with the divider acting, across its change of select | at least 1.85 us | 1.925 | ss_hot | met on the schematic |
-| sampling edges of the channel from reset on, less the periods that the divider's settings give | at least 0, at most 0 edges | 0 | every corner | met on the schematic |
+| shortest high time of either phase with the divider acting, across its change of select | at least 1.85 us | 1.926 | ss_hot | met on the schematic |
+| sampling edges of the channel from reset on, less the periods that the divider's settings give | at least 0, at most 0 edges | 0 | tt | met on the schematic |
 | largest on-resistance of switch_boot with its low-impedance side anywhere from 0.2 to 1.2 V | at most 500 ohm | 406 | ss_hot | met on the schematic |
-| -3 dB corner of the transistor channel with integrator1 extracted from its layout, 4 kHz within 3 percent | at least 3880, at most 4120 Hz | 3990 | ss_hot | met |
-| 20 mV ripple at 1 kHz on vdd over the differential output, with integrator1 extracted | at least 55 dB | 84 | tt | met |
+| -3 dB corner of the transistor channel with integrator1 extracted from its layout, 4 kHz within 3 percent | at least 3880, at most 4120 Hz | 4010 | ss_cold | met |
+| 20 mV ripple at 1 kHz on vdd over the differential output, with integrator1 extracted | at least 55 dB | 85 | tt | met |
 | mean differential output with the inputs at rest, with integrator1 extracted | at least -1, at most 1 mV | 0.07 | tt | met |
 
 The two ripple rows marked no mismatch run the four corners without it. There the two halves cancel the
@@ -125,9 +125,9 @@ above (clock divider notes).
 
 Outside CI, `make distortion` runs the transistor channel with the THD case's tone: -94.6 dB at tt and
 -91.0 dB at ss_hot, beside -114.3 and -95.5 dB from the model of that run. Most of it comes from Cin's kick on
-the prefilter (`make thd-variants`, `make distortion-kick`), which the model now holds: -93.0 dB at tt and
--88.8 dB at ss_hot from the model bench on 2026-12-26 (error model notes, section Where the third harmonic
-arises). The THD row above follows at the next clean-clone run.
+the prefilter (`make thd-variants`, `make distortion-kick`), which the model now holds: -94.2 dB at tt and
+-89.5 dB at ss_hot in the clean-clone run of commit 4a5b2a2, as the THD row above gives (error model notes,
+section Where the third harmonic arises).
 
 ## Set-up and test
 
@@ -151,12 +151,12 @@ make check
 It runs the pytest checks of the measurement, noise, model and netlist code, draws and extracts integrator1 (`make layout`), runs
 `signoff run signoff/channel.toml` (the schematic channel) and `signoff run signoff/integrator1.toml` (DRC,
 LVS and extraction of integrator1, and the channel with the extracted integrator1) side by side, then prints
-`signoff/pending`. On 8 cores, the clean-clone run of `.ci/run` at commit 643a1ed took 2862 s and 327.1
-CPU-min, over the aim of 30 min and 200 CPU-min (Simulation time and accuracy of the channel benches, section
-CI time). The ripple bench now runs at reltol 1e-5, 1.7 times the CPU a run, and the clean-clone run of
-commit 4a5b2a2 on 2026-12-26 was still in its last faults after 116 minutes, its first 22 of them shared with
-a second run, so its time is not a measure yet. By CPU time the work takes well over two hours on two cores,
-past the two hours that a CI run may take.
+`signoff/pending`. On 8 cores, the clean-clone run of `.ci/run` on 2026-12-26 (commit 4a5b2a2) ended in
+SIGNOFF PASS for both configurations and took 7340 s and 683.1 CPU-min, against an aim of 30 min and 200
+CPU-min and a limit of 120 min. Its first 22 minutes shared the machine with a second clean-clone run, so both
+figures are high by some part, but most of the rise over commit 643a1ed (2862 s, 327.1 CPU-min) is the ripple
+bench at reltol 1e-5 (Simulation time and accuracy of the channel benches, section CI time). By CPU time the
+work would take over five hours on two cores.
 
 `make sim` runs the response bench at tt and prints the gains. `python3 -m sieve.edge_census DECK` counts the time
 steps and Newton iterations of a response deck that `signoff sim` wrote, over ten clock periods from 0.4 ms, and
