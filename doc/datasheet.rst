@@ -14,7 +14,7 @@ Features
 - -3 dB corner 4 kHz within 0.4 % over process, supply and temperature, set by capacitor ratios
 - Prefilter loss of more than 40 dB at the clock frequency, droop under 0.04 dB at 4 kHz
 - Output noise under 40 uVrms (20 Hz to 4 kHz, 125 C), THD under -89 dB at 1 Vpp (error model)
-- Supply ripple rejection above 75 dB with mismatch
+- Supply ripple rejection above 75 dB over ten mismatch samples at tt. At ss_cold a mismatch sample falls below 75 dB.
 - A second corner of 2 kHz by a select input, with the clock divided from a 1.024 MHz master clock
 - 0.46 mW from 1.8 V with the clock running
 - Single supply 1.62 to 1.98 V, -40 to 125 C, no trim

@@ -137,17 +137,17 @@ class Line:
 
 
 def ripple_lines(nominal, mismatch, extracted, limits):
-    """The worst rejection over the samples and the corners, the nominal corners, and the extracted line.
+    """The worst rejection over the mismatch samples at tt, the nominal corners, and the extracted line.
 
     Without mismatch the two halves cancel the ripple to the simulator's accuracy, so the nominal figure is
-    the symmetry of the netlist and not a rejection. It gets a line of its own, marked as such.
+    the symmetry of the netlist and not a rejection. It gets a line of its own, marked as such, with its worst.
     """
     limit = limits.get("ripple_rejection_mismatch", (None, None))
-    where, value = min({**nominal, **mismatch}.items(), key=lambda item: item[1])
+    where, value = min(mismatch.items(), key=lambda item: item[1])
     nominal_where = min(nominal, key=nominal.get)
     return [
-        Line("Supply ripple rejection", f"20 mV at 1 kHz on vdd, worst of the ten mismatch samples at tt and "
-             f"the four corners, at {where}", {where: value}, "dB", "schematic", limit, True),
+        Line("Supply ripple rejection", "20 mV at 1 kHz on vdd, worst of the ten mismatch samples at tt; the four "
+             "corners ran without mismatch", {where: value}, "dB", "schematic", limit, True),
         Line("Supply ripple, no mismatch", f"{', '.join(nominal)}, worst at {nominal_where}. Symmetry of a "
              f"circuit without mismatch, not a rejection", nominal, "dB", "schematic",
              limits.get("ripple_rejection", (None, None)), True),

@@ -103,7 +103,8 @@ def test_ripple_gives_the_worst_sample_and_marks_the_nominal_corners():
     mismatch = {"tt sample 1": 81.7655, "tt sample 10": 65.2752, "tt sample 3": 76.5887}
     lines, text = ripple_table(nominal, mismatch)
     rejection, symmetry, extracted = lines
-    assert rejection.values == {"tt sample 10": 65.2752} and "at tt sample 10" in rejection.conditions
+    assert rejection.values == {"tt sample 10": 65.2752}
+    assert "worst of the ten mismatch samples at tt; the four corners ran without mismatch" in rejection.conditions
     assert "not a rejection" in symmetry.conditions and "worst at ff_cold" in symmetry.conditions
     assert "     - 65\n     - -\n     - -\n" in text
     assert "     - 91\n     - -\n     - -\n" in text
@@ -111,10 +112,13 @@ def test_ripple_gives_the_worst_sample_and_marks_the_nominal_corners():
     assert "206" not in text and "139" not in text
 
 
-def test_ripple_worst_can_be_a_corner():
+def test_ripple_corner_below_the_samples_shows_on_its_own_line():
+    # the rejection line holds the mismatch samples alone, as its condition says; a weaker corner without
+    # mismatch is printed as the worst of the no-mismatch line
     lines, text = ripple_table({"tt": 115.3, "ff_cold": 60.4}, {"tt sample 1": 71.2, "tt sample 2": 66.0})
-    assert lines[0].values == {"ff_cold": 60.4} and "at ff_cold" in lines[0].conditions
-    assert "     - 60.4\n     - -\n     - -\n" in text
+    assert lines[0].values == {"tt sample 2": 66.0}
+    assert lines[1].values == {"tt": 115.3, "ff_cold": 60.4} and "worst at ff_cold" in lines[1].conditions
+    assert "     - 66\n     - -\n     - -\n" in text and "     - 60.4\n     - -\n     - -\n" in text
 
 
 def test_parameters_survive_the_saved_file(tmp_path):

@@ -104,8 +104,8 @@ transistors'.
 
 The two ripple rows marked no mismatch run the four corners without it. There the two halves cancel the
 ripple to the simulator's accuracy, so their 112 dB (ff_cold) is the symmetry of the netlist and not a
-rejection. The channel's rejection is the worst of the ten mismatch samples, 75.6 dB at tt sample 3, and the
-channel with integrator1 extracted gives 85 dB at tt.
+rejection. The channel's rejection is the worst of the ten mismatch samples at tt, 75.6 dB at tt sample 3, and
+the channel with integrator1 extracted gives 85 dB at tt.
 
 The clock divider's rows were met in the same run. The figures below, with the counts of checks, are from
 `signoff sim signoff/channel.toml divider_logic divider_flow` on 2026-12-25, the flow also run once more under
